@@ -1,0 +1,14 @@
+* autia13: linear TIA front end, top level. Ports: pd (photodiode pad), outp/outn (differential
+* output into 100 ohm and 100 fF a side), vcc (2.375 to 2.625 V), gnd.
+* The peaking inductor (lpeak) sits between pd and the TIA input, outside the drawn core.
+.include core.spice
+.include lpeak.spice
+.subckt autia13 pd outp outn vcc gnd
+Xl pd in lpeak
+Xcore in colref op on vagc vcas ibn vtrk vcc gnd core
+Xref colref vcas ibn vtrk vcc gnd tia_ref
+Xout op on outp outn vcc gnd pa_out
+Xagc outp outn vagc ibn vref vmax vcc gnd agc
+Xdcoc outp outn in ibn vcc gnd dcoc
+Xbias ibn vcas vref vmax vcc gnd bias
+.ends autia13
