@@ -14,7 +14,7 @@ meas ac z100 find zt at=1e8
 meas ac zpk max zt from=1e8 to=4e10
 let lim = z100/sqrt(2)
 meas ac f3 when zt=lim fall=1
-if vagc0 < 0.4
+if op1.vagc0 < 0.4
   let zdb = 20*log10(z100)
   let bwg = f3/1e9
   let pk = 20*log10(zpk/z100)

@@ -13,10 +13,10 @@ else
   echo "noise: vagc is not at its low rail at no signal: not full gain"
   quit 1
 end
-ac dec 100 1e8 7e9
+ac dec 100 1e8 7.5e9
 let zt = abs(v(outp)-v(outn))
 wrdata noise_zt.txt zt
-noise v(outp,outn) Iph dec 100 1e8 7e9
+noise v(outp,outn) Iph dec 100 1e8 7.5e9
 setplot noise1
 wrdata noise_on.txt onoise_spectrum
 .endc

@@ -58,12 +58,12 @@ C {sg13g2_pr/rppd.sym} 500 620 0 0 {name=RT model=rppd body=gnd spiceprefix=X w=
 C {lab_pin.sym} 500 590 0 1 {name=l25 lab=cm}
 C {lab_pin.sym} 500 650 0 1 {name=l26 lab=b}
 T {5 kohm threshold resistor} 560 660 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 620 0 0 {name=MPT model=sg13_hv_pmos w=2.5u l=0.5u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 620 0 0 {name=MPT model=sg13_hv_pmos w=1.8u l=0.5u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 650 0 1 {name=l27 lab=b}
 C {lab_pin.sym} 980 620 0 0 {name=l28 lab=vref}
 C {lab_pin.sym} 1020 590 0 1 {name=l29 lab=vcc}
 C {lab_pin.sym} 1020 620 0 1 {name=l30 lab=vcc}
-T {10 uA PTAT: b = cm + 10 uA*(5k + 2.5k) = cm + 75 mV} 1060 660 0 0 0.15 0.15 {}
+T {10 uA PTAT (1.8 um on vref): b = cm + 10 uA*(5k + 2.5k) = cm + 75 mV} 1060 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 1500 620 0 0 {name=QR model=npn13G2 Nx=1 spiceprefix=X}
 C {lab_pin.sym} 1520 590 0 1 {name=l31 lab=hc}
 C {lab_pin.sym} 1480 620 0 0 {name=l32 lab=b}
@@ -78,12 +78,12 @@ C {sg13g2_pr/rhigh.sym} 500 880 0 0 {name=RR model=rhigh body=gnd spiceprefix=X 
 C {lab_pin.sym} 500 850 0 1 {name=l37 lab=r}
 C {lab_pin.sym} 500 910 0 1 {name=l38 lab=gnd}
 T {matched decay resistor} 560 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 880 0 0 {name=MT model=sg13_hv_pmos w=1u l=0.5u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 880 0 0 {name=MT model=sg13_hv_pmos w=0.72u l=0.5u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 910 0 1 {name=l39 lab=tail}
 C {lab_pin.sym} 980 880 0 0 {name=l40 lab=vref}
 C {lab_pin.sym} 1020 850 0 1 {name=l41 lab=vcc}
 C {lab_pin.sym} 1020 880 0 1 {name=l42 lab=vcc}
-T {4 uA tail (PTAT)} 1060 920 0 0 0.15 0.15 {}
+T {4 uA tail (PTAT): vref gives 10 uA per 1.8 um} 1060 920 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 880 0 0 {name=M1 model=sg13_hv_pmos w=4u l=1u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 910 0 1 {name=l43 lab=d1}
 C {lab_pin.sym} 1480 880 0 0 {name=l44 lab=r}

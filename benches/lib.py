@@ -1,0 +1,253 @@
+"""Shared code of the command benches: decks around $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+
+A command bench writes its own decks in $SIGNOFF_DIR, runs ngspice there (one thread), and exits
+non-zero when a simulation fails. Nothing is cached between runs or benches.
+"""
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from autia13 import meas  # noqa: E402,F401
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        raise SystemExit(f"{name} is not set: run this bench through signoff")
+    return v
+
+
+def rundir():
+    d = pathlib.Path(env("SIGNOFF_DIR"))
+    d.mkdir(parents=True, exist_ok=True)
+    init = d / ".spiceinit"
+    if not init.exists():
+        osdi = sorted((pathlib.Path(env("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+        if not osdi:
+            raise SystemExit("no OSDI models under $PDK_ROOT")
+        init.write_text("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+                        + "".join(f"osdi {p}\n" for p in osdi))
+    return d
+
+
+def expand(path, seen=()):
+    """Text of a SPICE file with its .include lines inlined (paths relative to the file)."""
+    path = pathlib.Path(path).resolve()
+    if path in seen:
+        return ""
+    out = []
+    for line in path.read_text().splitlines():
+        m = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if m:
+            out.append(expand(path.parent / m.group(1).strip("'\""), seen + (path,)))
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
+def header():
+    """The corner's models and parameters, and the cells under test (read from signoff's files)."""
+    return (f".include {env('SIGNOFF_HEADER')}\n"
+            f".include {env('SIGNOFF_NETLIST')}\n")
+
+
+def netlist_text():
+    return pathlib.Path(env("SIGNOFF_NETLIST")).read_text()
+
+
+FIXTURE = expand(ROOT / "benches" / "fixture.spice")
+ASSEMBLIES = "\n".join(expand(ROOT / "spice" / f) for f in ("core.spice", "lpeak.spice", "pd_model.spice"))
+
+
+def run(name, deck, timeout_s=3000):
+    """Write NAME.sp in the run folder, run ngspice on it; return the log text. Fails loudly."""
+    d = rundir()
+    (d / f"{name}.sp").write_text(deck)
+    try:
+        p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=d, capture_output=True,
+                           text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        raise SystemExit(f"{name}: ngspice timed out")
+    log = p.stdout + p.stderr
+    (d / f"{name}.log").write_text(log)
+    bad = [ln for ln in log.splitlines()
+           if re.search(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|no such vector|run aborted", ln, re.I)]
+    if p.returncode != 0 or bad:
+        raise SystemExit(f"{name}: ngspice failed (rc {p.returncode}): {bad[:3]}")
+    return log
+
+
+def value(log, key):
+    """A 'key = number' line that a deck printed (meas or echo); missing is an error."""
+    m = re.findall(rf"^\s*{re.escape(key)}\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if not m:
+        raise SystemExit(f"no value for {key} in the simulation log")
+    return float(m[-1])
+
+
+def data(name, **kw):
+    return meas.read_wrdata(rundir() / name, **kw)
+
+
+# ---------------------------------------------------------------- gain-control settled state
+VAGC = "xdut.vagc"
+
+
+def drift_deck(stim, vic, t1, t2, extra=""):
+    ic = f".ic v({VAGC})={vic}\n" if vic is not None else ""
+    return (f"* drift of vagc from {vic}\n{header()}{FIXTURE}\n{stim}\n{ic}"
+            f".option method=gear\n.save v({VAGC}) v(xdut.vmax)\n{extra}"
+            ".control\n"
+            f"tran 10p {t2}\n"
+            f"meas tran va1 find v({VAGC}) at={t1}\n"
+            f"meas tran va2 find v({VAGC}) at={t2}\n"
+            "meas tran vm find v(xdut.vmax) at=1n\n"
+            "meas tran v0 find v(xdut.vagc) at=0\n"
+            ".endc\n.end\n")
+
+
+def agc_settle(stim, tag, t1=30e-9, t2=130e-9, tol_v=2e-3, iters=7):
+    """Settled vagc for a stimulus, by bisection over short runs with the AGC loop closed.
+
+    Each run starts with vagc held at a trial value for the operating point (stimulus at its
+    average), then frees it; the drift of vagc from t1 to t2 tells which side the equilibrium is.
+    Only a stable equilibrium within the amplifier's reach is accepted: drift up below it and down
+    above it, between the low rail and the ceiling vmax. A state at the low rail with the drift
+    pushing down is the loop at full gain. Returns (vagc, note); raises SystemExit otherwise.
+    """
+    n = [0]
+
+    def drift(v):
+        n[0] += 1
+        log = run(f"{tag}_settle{n[0]}", drift_deck(stim, v, t1, t2))
+        return value(log, "va2") - value(log, "va1"), value(log, "v0"), value(log, "vm")
+
+    d0, v0, vmax = drift(None)          # from the loop's own no-signal state
+    if abs(d0) < tol_v:
+        return v0, f"settled where it started ({v0:.3f} V), drift {d0 * 1e3:.2f} mV"
+    if d0 < 0:
+        if v0 < 0.4:
+            return v0, f"at the low rail {v0:.3f} V (full gain), drift {d0 * 1e3:.2f} mV"
+        lo, hi = 0.2, v0
+        dlo = drift(lo)[0]
+        if dlo <= 0:
+            raise SystemExit(f"{tag}: vagc drifts down from {v0:.3f} V to the low rail: no equilibrium above it")
+    else:
+        lo, hi = v0, vmax - 0.02
+        dhi = drift(hi)[0]
+        if dhi >= 0:
+            raise SystemExit(f"{tag}: vagc still rises at the ceiling ({hi:.3f} V): no stable equilibrium within reach")
+    for _ in range(iters):
+        mid = 0.5 * (lo + hi)
+        d = drift(mid)[0]
+        if abs(d) < tol_v:
+            lo = hi = mid
+            break
+        if d > 0:
+            lo = mid
+        else:
+            hi = mid
+    v = 0.5 * (lo + hi)
+    return v, f"stable equilibrium at {v:.3f} V (drift up below, down above; vmax {vmax:.3f} V)"
+
+
+# ---------------------------------------------------------------- hierarchy walk (HBT list)
+def subckts(text):
+    subs, cur = {}, None
+    for line in text.splitlines():
+        s = line.strip()
+        if not s or s.startswith("*"):
+            continue
+        tok = s.split()
+        if tok[0].lower() == ".subckt":
+            cur = tok[1].lower()
+            subs[cur] = ([t.lower() for t in tok[2:] if "=" not in t], [])
+        elif tok[0].lower() == ".ends":
+            cur = None
+        elif cur:
+            subs[cur][1].append(tok)
+    return subs
+
+
+def hbts(top="autia13", inst="xdut", top_nodes=None):
+    """Every npn13G2 under the top instance: (path, collector node, emitter node), with node names
+    as ngspice prints them (xdut.xcore.xtia.cn; top-level nets by their own names)."""
+    text = netlist_text() + "\n" + ASSEMBLIES + "\n" + expand(ROOT / "spice" / "autia13.spice")
+    subs = subckts(text)
+    if top not in subs:
+        raise SystemExit(f"no subcircuit {top} in the netlists")
+    ports = subs[top][0]
+    mapping = dict(zip(ports, top_nodes or ports))
+    mapping.update({"gnd": "0"} if "gnd" in ports and not top_nodes else {})
+    found = []
+
+    def walk(name, prefix, mp):
+        for tok in subs[name][1]:
+            if tok[0][0].lower() != "x":
+                continue
+            plain = [t for t in tok if "=" not in t]
+            model = plain[-1].lower()
+            nodes = [n.lower() for n in plain[1:-1]]
+            res = [mp.get(n, "0" if n == "0" else prefix + n) for n in nodes]
+            here = prefix + tok[0].lower()
+            if model in subs:
+                walk(model, here + ".", dict(zip(subs[model][0], res)))
+            elif model == "npn13g2":
+                found.append((here, res[0], res[2]))
+
+    walk(top, inst + ".", mapping)
+    if not found:
+        raise SystemExit("no HBT found under the top level")
+    return found
+
+
+def replace_subckt(text, name, new_body_fn):
+    """Text with the body of .subckt NAME passed through new_body_fn(list of lines)."""
+    out, body, inside = [], [], False
+    for line in text.splitlines():
+        tok = line.split()
+        if tok and tok[0].lower() == ".subckt" and tok[1].lower() == name:
+            inside, body = True, []
+            out.append(line)
+            continue
+        if inside and tok and tok[0].lower() == ".ends":
+            out.extend(new_body_fn(body))
+            inside = False
+        if inside:
+            body.append(line)
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
+def break_emitter(lines, dev, node, newnode, vline, iline):
+    """Move the emitter of device DEV from NODE to NEWNODE and add the injection sources."""
+    out, hit = [], False
+    for line in lines:
+        tok = line.split()
+        if tok and tok[0].lower() == dev.lower():
+            if tok[3].lower() != node:
+                raise SystemExit(f"{dev}: emitter is {tok[3]}, expected {node}")
+            tok[3] = newnode
+            line, hit = " ".join(tok), True
+        out.append(line)
+    if not hit:
+        raise SystemExit(f"no device {dev} to break the loop at")
+    return out + [vline, iline]
+
+
+def top_text(detector_overdrive=None):
+    """The top level autia13 as assembled in spice/autia13.spice; with detector_overdrive (V) the
+    AGC loop is opened at the detector's inputs, which see outp + overdrive and outn."""
+    t = expand(ROOT / "spice" / "autia13.spice")
+    if detector_overdrive is not None:
+        t = re.sub(r"^(Xagc\s+)outp\s+outn\s", r"\1dp dn ", t, flags=re.M | re.I)
+        t = t.replace(".ends autia13", f"Edp dp ovp outp 0 1\nVov ovp 0 {detector_overdrive}\n"
+                      "Edn dn 0 outn 0 1\n.ends autia13")
+        if "dp dn" not in t:
+            raise SystemExit("could not open the AGC loop at the detector")
+    return t

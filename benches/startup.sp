@@ -1,0 +1,49 @@
+* startup: 10 us supply ramp, at 0 and at 500 uA average photocurrent.
+* settle_us: time after the ramp until the bias current (the PTAT reference on ibn, read as the
+* current of a bench copy of the unit mirror at the ibn line) is within 2% of its settled value,
+* the output offset within 10 mV, and vagc back at the full-gain rail (< 0.4 V); worst of the two.
+* A bias stuck at zero never meets its settled value and the measure fails (no figure).
+.include ../spice/autia13.spice
+.include ../spice/pd_model.spice
+vcc vcc 0 pwl(0 0 10u {vdd})
+Xdut pd outp outn vcc 0 autia13
+Xpd pd j 0 pd_model
+Rload outp outn 100
+Cloadp outp 0 100f
+Cloadn outn 0 100f
+Iph 0 j dc 0 pwl(0 0 1u {iavg} 100u {iavg})
+.param iavg=0
+* bench-side probe of the bias line: a unit mirror device on ibn into a 0 V ammeter at 2.5 V
+Vprobe vp 0 2.5
+XMprobe vp xdut.ibn 0 0 sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+.save v(outp) v(outn) v(xdut.vagc) i(vprobe)
+.option method=gear
+.control
+let wst = 0
+foreach ia 0 500u
+  alterparam iavg = $ia
+  reset
+  tran 10n 60u
+  let ib = -i(vprobe)
+  meas tran ibf avg ib from=55u to=60u
+  if ibf lt 5u
+    echo "startup: the bias unit current settles at $&ibf A, not its ~10 uA: stuck, no figure"
+    quit 1
+  end
+  let e1 = abs(ib - ibf) - 0.02*ibf
+  let e2 = abs(v(outp)-v(outn)) - 0.01
+  let e3 = v(xdut.vagc) - 0.4
+  let bad = (e1 gt 0) + (e2 gt 0) + (e3 gt 0)
+  meas tran tlast when bad=0.5 fall=last
+  let ts = (tlast - 10u)*1e6
+  if ts lt 0
+    let ts = 0
+  end
+  echo "startup: at $ia A average, settled $&ts us after the ramp (bias unit current $&ibf A)"
+  if ts gt wst
+    let wst = ts
+  end
+end
+echo "settle_us = $&wst"
+.endc
+.end

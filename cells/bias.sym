@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -10 60 -10 {}
+L 4 -60 130 60 130 {}
+L 4 -60 -10 -60 130 {}
+L 4 60 -10 60 130 {}
+T {@symname} -50 -30 0 0 0.2 0.2 {}
+T {@name} -50 140 0 0 0.2 0.2 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=ibn dir=inout}
+L 4 -80 10 -60 10 {}
+T {ibn} -55 5 0 0 0.15 0.15 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=vcas dir=inout}
+L 4 -80 30 -60 30 {}
+T {vcas} -55 25 0 0 0.15 0.15 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=vref dir=inout}
+L 4 -80 50 -60 50 {}
+T {vref} -55 45 0 0 0.15 0.15 {}
+B 5 -82.5 67.5 -77.5 72.5 {name=vmax dir=inout}
+L 4 -80 70 -60 70 {}
+T {vmax} -55 65 0 0 0.15 0.15 {}
+B 5 -82.5 87.5 -77.5 92.5 {name=vcc dir=inout}
+L 4 -80 90 -60 90 {}
+T {vcc} -55 85 0 0 0.15 0.15 {}
+B 5 -82.5 107.5 -77.5 112.5 {name=gnd dir=inout}
+L 4 -80 110 -60 110 {}
+T {gnd} -55 105 0 0 0.15 0.15 {}
