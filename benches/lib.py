@@ -60,6 +60,7 @@ def netlist_text():
 
 
 FIXTURE = expand(ROOT / "benches" / "fixture.spice")
+PD_MODEL = expand(ROOT / "spice" / "pd_model.spice")
 ASSEMBLIES = "\n".join(expand(ROOT / "spice" / f) for f in ("core.spice", "lpeak.spice", "pd_model.spice"))
 
 
@@ -251,3 +252,55 @@ def top_text(detector_overdrive=None):
         if "dp dn" not in t:
             raise SystemExit("could not open the AGC loop at the detector")
     return t
+
+
+def break_pin(lines, dev, pin, node, newnode, vname, iname, moved="load", extra=()):
+    """Move pin PIN (0-based node position) of device DEV from NODE to NEWNODE and add the
+    Middlebrook injection sources: a series source VNAME with v(y) - v(x) = Vz and a current
+    source INAME into y, where y is the loaded side and x the driving side. moved says whether
+    the moved pin belongs to the load (y = NEWNODE) or to the driver (y = NODE). AC amplitudes
+    are the .params inj_v and inj_i. extra: more lines (bench-side) added to the copy."""
+    out, hit = [], False
+    for line in lines:
+        tok = line.split()
+        if tok and tok[0].lower() == dev.lower():
+            if tok[1 + pin].lower() != node:
+                raise SystemExit(f"{dev}: pin {pin} is {tok[1 + pin]}, expected {node}")
+            tok[1 + pin] = newnode
+            line, hit = " ".join(tok), True
+        out.append(line)
+    if not hit:
+        raise SystemExit(f"no device {dev} to break the loop at")
+    y, x = (newnode, node) if moved == "load" else (node, newnode)
+    return out + [f"{vname} {y} {x} dc 0 ac {{inj_v}}", f"{iname} 0 {y} dc 0 ac {{inj_i}}", *extra]
+
+
+def loop_gain(tag, netlist, top, y, x, vsrc, stim="Iph 0 j dc 0", fstart=1e7, fstop=3e11,
+              check=""):
+    """Middlebrook double injection on a loop broken by break_pin: returns (f, T, log of the
+    voltage run). y/x are the full names of the loaded and driving nodes (a cell's port takes its
+    parent's net name), vsrc the series source's full name (v.xdut.xdcoc.vinjd).
+    T = (Tv*Ti - 1)/(Tv + Ti + 2), Tv = -v(x)/v(y), Ti = -i_x/i_y."""
+    data, logv = {}, ""
+    for inj in ("v", "i"):
+        p = ".param inj_v=1 inj_i=0\n" if inj == "v" else ".param inj_v=0 inj_i=1\n"
+        deck = (f"* loop gain {tag} ({inj} injection)\n{p}.include {env('SIGNOFF_HEADER')}\n{netlist}\n"
+                f"{PD_MODEL}\n{top}\n"
+                "vcc vcc 0 {vdd}\nXdut pd outp outn vcc 0 autia13\nXpd pd j 0 pd_model\n"
+                f"Rload outp outn 100\nCloadp outp 0 100f\nCloadn outn 0 100f\n{stim}\n"
+                f".control\nop\n{check}ac dec 40 {fstart} {fstop}\n"
+                f"wrdata {tag}_{inj}.txt v({y}) v({x}) i({vsrc})\n.endc\n.end\n")
+        log = run(f"{tag}_{inj}", deck)
+        if inj == "v":
+            logv = log
+        data[inj] = data_ = meas.read_wrdata(rundir() / f"{tag}_{inj}.txt", width=2)
+        if data_.shape[1] != 7:
+            raise SystemExit(f"{tag}: unexpected columns in the loop-gain data")
+    dv, di = data["v"], data["i"]
+    f = dv[:, 0]
+    vy = dv[:, 1] + 1j * dv[:, 2]
+    vx = dv[:, 3] + 1j * dv[:, 4]
+    tv = -vx / vy
+    iv = di[:, 5] + 1j * di[:, 6]     # ngspice: current through the source from y to x inside it
+    ti = iv / (1.0 - iv)              # i_x = -iv (driver into y), i_y = 1 - iv (into the load)
+    return f, meas.loop_gain_middlebrook(f, tv, ti), logv

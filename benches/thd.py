@@ -13,9 +13,9 @@ vagc, note = lib.agc_settle(STIM, "thd")
 print(f"thd: {note}")
 deck = (f"* thd measured run\n{lib.header()}{lib.FIXTURE}\n{STIM}\n.ic v({lib.VAGC})={vagc}\n"
         ".option method=gear\n"
-        ".save v(outp) v(outn) v(xdut.vagc) v(xdut.xcore.xtia.fb) v(xdut.xcore.xtia.xs)\n"
+        ".save v(outp) v(outn) v(xdut.vagc) v(xdut.xcore.fb) v(xdut.xcore.xtia.xs)\n"
         ".control\ntran 2p 60n\n"
-        "wrdata thd_out.txt v(outp)-v(outn) v(xdut.xcore.xtia.fb)-v(xdut.xcore.xtia.xs)\n"
+        "wrdata thd_out.txt v(outp)-v(outn) v(xdut.xcore.fb)-v(xdut.xcore.xtia.xs)\n"
         "meas tran va1 find v(xdut.vagc) at=30n\nmeas tran va2 find v(xdut.vagc) at=60n\n"
         ".endc\n.end\n")
 log = lib.run("thd_run", deck)

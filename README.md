@@ -28,7 +28,7 @@ post-amplifier.
 - `autia13/` - measurement code (THD, PAM4 eye and symbol decisions, phase margin, noise
   integration), with its tests in `tests/`.
 - `signoff/` - the sign-off configuration, the locked limits copy, and `pending`, the open items.
-- `docs/` - the review table and the design notes.
+- `doc/` - the review table (`design_review.rst`) and the design notes.
 
 ## Results
 
