@@ -26,7 +26,7 @@ __all__ = [
     "read_wrdata", "thd_pct", "fundamental_amplitude",
     "prbs7", "gray_pam4", "pam4_eye", "best_delay",
     "phase_margin", "loop_gain_middlebrook", "worst_pm",
-    "integrate_psd", "irn_avg", "bw_and_peaking", "worst",
+    "integrate_psd", "irn_avg", "bw_and_peaking", "worst", "time_above",
 ]
 
 
@@ -71,6 +71,20 @@ def worst(values, key=max):
     if not v or any(math.isnan(x) for x in v):
         raise ValueError("worst() needs a non-empty list without NaN")
     return key(v)
+
+
+def time_above(t, v, level):
+    """Time that v(t) spends above level, with linear crossings between samples."""
+    t = _vec(t, "t")
+    v = _vec(v, "v", t.size)
+    _increasing(t, "t")
+    if not math.isfinite(level):
+        raise ValueError("level must be finite")
+    a, b = v[:-1] - level, v[1:] - level
+    cross = (a > 0) != (b > 0)
+    span = np.where(cross, np.abs(a - b), 1.0)
+    share = np.where(cross, np.maximum(a, b) / span, (a > 0) * 1.0)
+    return float(np.sum(np.diff(t) * share))
 
 
 # ---------------------------------------------------------------- wrdata
@@ -347,11 +361,14 @@ def phase_margin(f, T):
     """(pm_deg, fc) of a loop gain T(f) (return ratio, closed loop 1/(1+T)).
 
     fc: first frequency where |T| falls through 1 (log-log interpolation).
-    pm = 180 + phase(T(fc)) with the phase unwrapped from the lowest
-    frequency and referred so that the lowest-frequency phase lies in
-    [-270, 90) deg: a negative-feedback loop (T > 0 at DC) starts near 0,
-    a positive-feedback loop (T < 0 at DC) starts near -180 and so gives a
-    margin near or below 0, never a healthy-looking 180 + something.
+    pm = 180 + phase(T(fc)), with the phase unwrapped from the lowest
+    frequency and referred there by the loop's sign.  The slope of |T| at
+    the lowest frequencies gives the number n of integrators, so that
+    T ~ K/(jw)^n there; K > 0 is negative feedback and starts at -90n deg,
+    K < 0 is positive feedback and starts at -180 - 90n deg, so a reversed
+    loop gives a margin at or below 0.  The result lies in (-180, 180]; a
+    loop whose phase at crossover lies outside that window (more than 360
+    deg of lag) gets no figure.
     """
     f = _vec(f, "f")
     T = _vec(T, "T", f.size, cplx=True)
@@ -368,10 +385,21 @@ def phase_margin(f, T):
     lf = np.log(f)
     lm = np.log(np.maximum(mag, 1e-300))
     x = lf[k] - lm[k] * (lf[k + 1] - lf[k]) / (lm[k + 1] - lm[k])
+
+    # low-frequency reference: integrators from the slope, sign from K
+    n = int(round(-(lm[1] - lm[0]) / (lf[1] - lf[0])))
     ph = np.degrees(np.unwrap(np.angle(T)))
-    ph -= 360.0 * math.floor((ph[0] + 270.0) / 360.0)
+    k_deg = math.degrees(math.remainder(math.radians(ph[0] + 90.0 * n), 2 * math.pi))
+    if k_deg > 90.0:
+        k_deg -= 360.0
+    ph += (k_deg - 90.0 * n) - ph[0]
+
     w = (x - lf[k]) / (lf[k + 1] - lf[k])
-    return float(180.0 + ph[k] + w * (ph[k + 1] - ph[k])), float(math.exp(x))
+    pm = 180.0 + ph[k] + w * (ph[k + 1] - ph[k])
+    if not -180.0 < pm <= 180.0:
+        raise ValueError(f"phase at crossover gives {pm:.1f} deg, outside (-180, 180]: "
+                         "no margin to state")
+    return float(pm), float(math.exp(x))
 
 
 def loop_gain_middlebrook(f, tv, ti):

@@ -1,7 +1,7 @@
 * ac_min: response at the most reduction the gain-control loop can command.
 * The IP is assembled here as in spice/autia13.spice, except that the detector's inputs are taken off
 * outp/outn (the AGC loop opened there) and driven with the outputs plus a 0.4 V DC overdrive, which
-* rails the AGC amplifier at its ceiling vmax. Prints Zt, bandwidth and peaking there, and Rf_eff.
+* rails the AGC amplifier at its ceiling vmax. Prints Zt, bandwidth and peaking there.
 .include ../spice/core.spice
 .include ../spice/lpeak.spice
 .include ../spice/pd_model.spice

@@ -18,12 +18,14 @@ Vprobe vp 0 2.5
 XMprobe vp xdut.ibn 0 0 sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 .save v(outp) v(outn) v(xdut.vagc) i(vprobe)
 .option method=gear
+* the run's step is limited to 2 ns: at ff_hot and 500 uA, Q1 leaves saturation during the ramp
+* and larger steps stop the run with 'timestep too small' (HBT self-heating)
 .control
 let wst = 0
 foreach ia 0 500u
   alterparam iavg = $ia
   reset
-  tran 10n 60u
+  tran 10n 60u 0 2n
   let ib = -i(vprobe)
   meas tran ibf avg ib from=55u to=60u
   if ibf lt 5u

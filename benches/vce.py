@@ -4,10 +4,18 @@ Command bench. Every npn13G2 under the top level is listed from the netlists, an
 taken in three cases: a .dc sweep of the average photocurrent over 0 to 500 uA; a 1 GHz,
 500 uA peak-to-peak signal on 250 uA at full gain (the first 20 ns, before the gain control can
 act); and a 0 -> 500 uA step of the average current and back (16 ps edges), through the offset
-loop's recovery. Prints the worst as vce_max_v, and which device and case made it.
+loop's recovery. Prints the three worst devices with their case and peak, the time that each
+spends above the 1.5 V limit in the transient cases, and the worst peak as vce_max_v.
 """
 import lib
 import numpy as np
+
+LIMIT = 1.5
+
+
+def column(v, node):
+    return v[:, idx[node]] if node != "0" else 0.0
+
 
 devs = lib.hbts()
 nodes = sorted({n for _, c, e in devs for n in (c, e) if n != "0"})
@@ -20,22 +28,32 @@ cases = {
     "0<->500 uA step": ("Iph 0 j dc 0 pwl(0 0 0.2u 0 0.200027u 500u 3u 500u 3.000027u 0)",
                         "tran 0.2n 6u"),
 }
-worst = (-1.0, "", "")
 idx = {n: k for k, n in enumerate(nodes)}
+peak, above, length = {}, {}, {}
+
 for k, (case, (stim, an)) in enumerate(cases.items()):
     deck = (f"* vce: {case}\n{lib.header()}{lib.FIXTURE}\n{stim}\n.option method=gear\n{save}"
             f".control\n{an}\nwrdata vce{k}.txt {wr}\n.endc\n.end\n")
     lib.run(f"vce{k}", deck)
     d = lib.data(f"vce{k}.txt")
-    v = d[:, 1:]
+    x, v = d[:, 0], d[:, 1:]
     if v.shape[1] != len(nodes):
         raise SystemExit(f"vce: {v.shape[1]} columns for {len(nodes)} nodes")
     for path, c, e in devs:
-        vc = v[:, idx[c]] if c != "0" else 0.0
-        ve = v[:, idx[e]] if e != "0" else 0.0
-        m = float(np.max(vc - ve))
-        if m > worst[0]:
-            worst = (m, path, case)
-    print(f"vce: case '{case}': worst so far {worst[0]:.3f} V at {worst[1]}")
-print(f"vce: {len(devs)} HBTs; worst {worst[0]:.3f} V at {worst[1]} in case '{worst[2]}'")
-print(f"vce_max_v = {worst[0]:.4f}")
+        vce = column(v, c) - column(v, e)
+        peak[path, case] = float(np.max(vce))
+        if an.startswith("tran"):
+            above[path, case] = lib.meas.time_above(x, vce, LIMIT)
+            length[case] = x[-1] - x[0]
+    top = max(devs, key=lambda dev: peak[dev[0], case])[0]
+    print(f"vce: case '{case}': worst {peak[top, case]:.3f} V at {top}")
+
+# worst case of each device, then the three worst devices
+worst = {path: max(cases, key=lambda case: peak[path, case]) for path, _, _ in devs}
+ranked = sorted(worst, key=lambda path: (-peak[path, worst[path]], path))
+print(f"vce: {len(devs)} HBTs; the three worst, with their time above {LIMIT} V in the transient cases")
+for path in ranked[:3]:
+    case = worst[path]
+    times = ", ".join(f"{1e9 * above[path, c]:.2f} ns of {1e9 * length[c]:.0f} ns in '{c}'" for c in length)
+    print(f"vce:   {peak[path, case]:.3f} V  {path}  in '{case}'; above {LIMIT} V: {times}")
+print(f"vce_max_v = {peak[ranked[0], worst[ranked[0]]]:.4f}")

@@ -17,11 +17,16 @@ C {lab_pin.sym} 0 70 0 1 {name=l1 lab=vcc}
 C {lab_pin.sym} 0 130 0 1 {name=l2 lab=hc}
 T {~28 kohm: ~50 uA standing current into the diode} 60 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 500 100 0 0 {name=QHC model=npn13G2 Nx=1 spiceprefix=X}
-C {lab_pin.sym} 520 70 0 1 {name=l3 lab=hc}
-C {lab_pin.sym} 480 100 0 0 {name=l4 lab=hc}
+C {lab_pin.sym} 520 70 0 1 {name=l3 lab=hd}
+C {lab_pin.sym} 480 100 0 0 {name=l4 lab=hd}
 C {lab_pin.sym} 520 130 0 1 {name=l5 lab=gnd}
 C {lab_pin.sym} 520 100 0 1 {name=l6 lab=gnd}
-T {diode holds hc one Vbe up (R6): detector Vce <= hc - H} 560 140 0 0 0.15 0.15 {}
+T {diode: with RHL holds hc a Vbe plus 0.25-0.45 V up (R6): detector Vce <= hc - H} 560 140 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2000 100 0 0 {name=RHL model=rppd body=gnd spiceprefix=X w=1u l=31u b=0 m=1}
+C {lab_pin.sym} 2000 70 0 1 {name=l77 lab=hc}
+C {lab_pin.sym} 2000 130 0 1 {name=l78 lab=hd}
+T {8 kohm lift: the followers and the replica stay out of saturation with the outputs} 2060 140 0 0 0.15 0.15 {}
+T {at 1.4 V (ff_hot, overdriven), so h follows them instead of clamping at one Vbe} 2060 160 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 100 0 0 {name=CHC model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 70 0 1 {name=l7 lab=hc}
 C {lab_pin.sym} 1000 130 0 1 {name=l8 lab=gnd}
@@ -84,18 +89,19 @@ C {lab_pin.sym} 980 880 0 0 {name=l40 lab=vref}
 C {lab_pin.sym} 1020 850 0 1 {name=l41 lab=vcc}
 C {lab_pin.sym} 1020 880 0 1 {name=l42 lab=vcc}
 T {4 uA tail (PTAT): vref gives 10 uA per 1.8 um} 1060 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 880 0 0 {name=M1 model=sg13_hv_pmos w=4u l=1u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 880 0 0 {name=M1 model=sg13_hv_pmos w=40u l=1u ng=4 m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 910 0 1 {name=l43 lab=d1}
 C {lab_pin.sym} 1480 880 0 0 {name=l44 lab=r}
 C {lab_pin.sym} 1520 850 0 1 {name=l45 lab=tail}
 C {lab_pin.sym} 1520 880 0 1 {name=l46 lab=vcc}
-T {input on r: its current sources into vagc} 1560 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1140 0 0 {name=M2 model=sg13_hv_pmos w=4u l=1u ng=1 m=1 spiceprefix=X}
+T {input on r: its current sources into vagc. Weak inversion at 2 uA, so that 100 mV of} 1560 920 0 0 0.15 0.15 {}
+T {h - r (ff_hot, overdriven) steers ~85% of the tail; the slope factor n is ~1.6} 1560 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1140 0 0 {name=M2 model=sg13_hv_pmos w=40u l=1u ng=4 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l47 lab=d2}
 C {lab_pin.sym} -20 1140 0 0 {name=l48 lab=h}
 C {lab_pin.sym} 20 1110 0 1 {name=l49 lab=tail}
 C {lab_pin.sym} 20 1140 0 1 {name=l50 lab=vcc}
-T {input on h: its current sinks from vagc} 60 1180 0 0 0.15 0.15 {}
+T {input on h: its current sinks from vagc. Matched to M1} 60 1180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 1140 0 0 {name=M3 model=sg13_hv_nmos w=1u l=2u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 1110 0 1 {name=l51 lab=d1}
 C {lab_pin.sym} 480 1140 0 0 {name=l52 lab=d1}
@@ -120,29 +126,30 @@ C {lab_pin.sym} -20 1400 0 0 {name=l64 lab=d2}
 C {lab_pin.sym} 20 1430 0 1 {name=l65 lab=gnd}
 C {lab_pin.sym} 20 1400 0 1 {name=l66 lab=gnd}
 T {sinks M2's current from vagc} 60 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 1400 0 0 {name=M7 model=sg13_hv_pmos w=2u l=2u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 1400 0 0 {name=M7 model=sg13_hv_pmos w=60u l=2u ng=6 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 1430 0 1 {name=l67 lab=d5}
 C {lab_pin.sym} 480 1400 0 0 {name=l68 lab=d5}
 C {lab_pin.sym} 520 1370 0 1 {name=l69 lab=vmax}
 C {lab_pin.sym} 520 1400 0 1 {name=l70 lab=vcc}
-T {PMOS diode from vmax} 560 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1400 0 0 {name=M8 model=sg13_hv_pmos w=2u l=2u ng=1 m=1 spiceprefix=X}
+T {PMOS diode from vmax, weak inversion (60u/2u)} 560 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1400 0 0 {name=M8 model=sg13_hv_pmos w=60u l=2u ng=6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 1430 0 1 {name=l71 lab=vagc}
 C {lab_pin.sym} 980 1400 0 0 {name=l72 lab=d5}
 C {lab_pin.sym} 1020 1370 0 1 {name=l73 lab=vmax}
 C {lab_pin.sym} 1020 1400 0 1 {name=l74 lab=vcc}
-T {sources M1's current into vagc, never above vmax} 1060 1440 0 0 0.15 0.15 {}
+T {sources M1's current into vagc, never above vmax. Weak inversion, so that it sources} 1060 1440 0 0 0.15 0.15 {}
+T {M2's leftover current with ~10 mV across it and vagc rails at vmax} 1060 1460 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 1400 0 0 {name=CA model=cap_cmim w=82u l=82u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 1370 0 1 {name=l75 lab=vagc}
 C {lab_pin.sym} 1500 1430 0 1 {name=l76 lab=gnd}
 T {10 pF integrating cap: loop crossover ~100 kHz, below the decay pole} 1560 1440 0 0 0.15 0.15 {}
 T {agc: differential peak detector against a replica detector plus threshold, then a transconductance} -400 -400 0 0 0.2 0.2 {}
 T {amplifier integrating on CA into vagc. vagc rises when the output's peak exceeds the threshold} -400 -380 0 0 0.2 0.2 {}
-T {(about 300 mVpp differential), lowering Mg's resistance across Rf. The output stage's PMOS mirror} -400 -360 0 0 0.2 0.2 {}
-T {hangs from vmax, so vagc can never pass the ceiling set by the replica Mg in bias; the low rail} -400 -340 0 0 0.2 0.2 {}
-T {(~0.15 V) is full gain with Mg off.} -400 -320 0 0 0.2 0.2 {}
+T {(0.32 to 0.48 Vpp differential from ss_cold to ff_hot, 1 GHz sine), lowering Mg's resistance} -400 -360 0 0 0.2 0.2 {}
+T {across Rf. The output stage's PMOS mirror hangs from vmax, so vagc can never pass the ceiling set} -400 -340 0 0 0.2 0.2 {}
+T {by the replica Mg in bias; the low rail (0.05-0.07 V) is full gain with Mg off.} -400 -320 0 0 0.2 0.2 {}
 T {-- held collector node: detector HBTs that cut off between peaks see at most HC - H (< 1 V)} -400 -300 0 0 0.2 0.2 {}
 T {-- peak detector} -400 -280 0 0 0.2 0.2 {}
 T {-- replica detector at the output common mode plus the threshold} -400 -260 0 0 0.2 0.2 {}
-T {-- transconductance amplifier: PMOS inputs (h, r sit at 0.4-0.6 V), folded to an output whose} -400 -240 0 0 0.2 0.2 {}
-T {sourcing mirror hangs from vmax (the ceiling) and whose sinking mirror reaches ~0.15 V (full gain)} -400 -220 0 0 0.2 0.2 {}
+T {-- transconductance amplifier: PMOS inputs (h, r sit at 0.25-0.75 V), folded to an output whose} -400 -240 0 0 0.2 0.2 {}
+T {sourcing mirror hangs from vmax (the ceiling) and whose sinking mirror reaches ~0.06 V (full gain)} -400 -220 0 0 0.2 0.2 {}

@@ -104,6 +104,10 @@ C {sg13g2_pr/cap_cmim.sym} 1000 1140 0 0 {name=CTRK model=cap_cmim w=25u l=25u m
 C {lab_pin.sym} 1000 1110 0 1 {name=l55 lab=vtrk}
 C {lab_pin.sym} 1000 1170 0 1 {name=l56 lab=gnd}
 T {0.94 pF decoupling of the tracking line} 1060 1180 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 1140 0 0 {name=CCR model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 1110 0 1 {name=l57 lab=colr}
+C {lab_pin.sym} 1500 1170 0 1 {name=l58 lab=gnd}
+T {0.49 pF on colr: dominant pole of the replica's unity-feedback loop (crossover near 2 GHz, not 86 GHz)} 1560 1180 0 0 0.15 0.15 {}
 T {tia_ref: quarter-scale copy of tia (same current densities, no input, Mg off): its col level,} -400 -300 0 0 0.2 0.2 {}
 T {filtered, is the post-amp's reference. It also makes the tracking line vtrk (an HBT base line,} -400 -280 0 0 0.2 0.2 {}
 T {0.4 mA per emitter with 0.1 V of emitter degeneration) whose current follows vcc - (col level),} -400 -260 0 0 0.2 0.2 {}

@@ -325,6 +325,56 @@ def test_pm_no_crossover_raises():
         meas.phase_margin(F, 10 + 0 * F)                   # never below 1
 
 
+def integrator(f, k=2 * math.pi * 1e6, pole=None):
+    s = 2j * math.pi * f
+    t = k / s
+    return t if pole is None else t / (1 + s / (2 * math.pi * pole))
+
+
+def test_pm_integrator_both_signs():
+    pm, fc = meas.phase_margin(F, integrator(F))
+    assert pm == pytest.approx(90.0, abs=0.1)
+    assert fc == pytest.approx(1e6, rel=5e-3)
+    pm, fc = meas.phase_margin(F, integrator(F, k=-2 * math.pi * 1e6))
+    assert pm == pytest.approx(-90.0, abs=0.1)
+    assert fc == pytest.approx(1e6, rel=5e-3)
+
+
+def test_pm_reversed_integrator_with_pole_is_not_healthy():
+    # starts at +89.9 deg, which once read as a 269 deg margin
+    pole = 3e5
+    fc = math.sqrt(pole ** 2 * (math.sqrt(1 + 4 * (1e6 / pole) ** 2) - 1) / 2)
+    lag = math.degrees(math.atan(fc / pole))
+    good, fc_good = meas.phase_margin(F, integrator(F, pole=pole))
+    bad, fc_bad = meas.phase_margin(F, -integrator(F, pole=pole))
+    assert good == pytest.approx(90.0 - lag, abs=0.2)
+    assert bad == pytest.approx(-90.0 - lag, abs=0.2)
+    assert fc_good == pytest.approx(fc, rel=5e-3)
+    assert fc_bad == pytest.approx(fc, rel=5e-3)
+    assert 20 < lag < 70
+    assert -180 < bad <= 0 < good <= 180
+
+
+def test_pm_double_integrator_with_zero():
+    z = 2e5
+    s = 2j * math.pi * F
+    T = (2 * math.pi * 1e6) ** 2 * (1 + s / (2 * math.pi * z)) / s ** 2
+    pm, fc = meas.phase_margin(F, T)
+    assert pm == pytest.approx(math.degrees(math.atan(fc / z)), abs=0.2)
+    assert 70 < pm < 90
+    pm_rev, _ = meas.phase_margin(F, -T)
+    assert pm_rev == pytest.approx(pm - 180, abs=0.2)
+
+
+def test_pm_no_figure_without_crossover_or_beyond_360():
+    with pytest.raises(ValueError):          # crossover above the sweep
+        meas.phase_margin(F, integrator(F, k=2 * math.pi * 1e13))
+    with pytest.raises(ValueError):          # five poles: 404 deg of lag at crossover
+        meas.phase_margin(F, 1e4 / (1 + 1j * F / 1e6) ** 5)
+    with pytest.raises(ValueError):
+        meas.phase_margin(F, np.where(F > 1e9, np.nan, integrator(F)))
+
+
 def test_worst_pm_both_orders():
     assert meas.worst_pm([("tt", 62.0), ("ss_cold", 48.5)]) == ("ss_cold", 48.5)
     assert meas.worst_pm([("ss_cold", 48.5), ("tt", 62.0)]) == ("ss_cold", 48.5)
@@ -416,3 +466,32 @@ def test_bw_errors():
     f = np.logspace(6, 9.5, 100)
     with pytest.raises(ValueError):
         meas.bw_and_peaking(f, lowpass2(f, 0.7))           # no -3 dB point
+
+
+# ---------------------------------------------------------------- time above a level
+
+def test_time_above_ramps_both_ways():
+    t = np.array([0.0, 1.0, 3.0])
+    # up through 1.5 at t = 0.5, down through it at t = 2.0
+    assert meas.time_above(t, [1.0, 2.0, 1.0], 1.5) == pytest.approx(1.5)
+    assert meas.time_above(t, [2.0, 1.0, 2.0], 1.5) == pytest.approx(1.5)
+    # unequal slopes: above until 0.25, below until 2.0, above to the end
+    assert meas.time_above(t, [1.7, 0.9, 2.1], 1.5) == pytest.approx(1.25)
+
+
+def test_time_above_sine():
+    t = np.linspace(0.0, 1e-6, 20001)
+    v = 1.5 + 0.5 * np.sin(2 * math.pi * 5e6 * t)
+    # above 1.75 for a third of each period (30 to 150 deg)
+    assert meas.time_above(t, v, 1.75) == pytest.approx(1e-6 / 3, rel=1e-3)
+    assert meas.time_above(t, v, 2.5) == 0.0
+    assert meas.time_above(t, v, 0.5) == pytest.approx(1e-6)
+
+
+def test_time_above_errors():
+    with pytest.raises(ValueError):
+        meas.time_above([0.0, 1.0], [1.0, float("nan")], 1.5)
+    with pytest.raises(ValueError):
+        meas.time_above([0.0, 1.0, 0.5], [1.0, 2.0, 3.0], 1.5)
+    with pytest.raises(ValueError):
+        meas.time_above([0.0, 1.0], [1.0], 1.5)

@@ -37,10 +37,18 @@ configuration; until then the open rows stand in `signoff/pending`, which CI pri
 
 ## Commands
 
-    make sim     # the main job at typical on a fresh machine: ac, pam4 and thd benches at tt
-    make test    # netlists, the pytest suite, then signoff run on each configuration (CI runs this)
+    make sim       # the main job at typical: ac, pam4 and thd benches at tt, then the PAM4 eye plot
+    make pytest    # netlists and the pytest suite of the measurement code
+    make test      # netlists, the pytest suite, then signoff run on each configuration (CI runs this)
+
+Each command sets itself up on a fresh machine. The first one creates the Python environment in
+`build/venv` (numpy, scipy, matplotlib and pytest from PyPI) and puts it first on `PATH` for
+pytest and signoff, so the command benches run with it. `make sim` leaves its runs in
+`build/signoff/sim/spec/BENCH/tt` and the eye (outp - outn over two symbol periods) in
+`build/pam4_eye_tt.png`. The plot is made even when a row fails, and `make sim` still fails then.
+It runs two simulations at a time (`make sim JOBS=3` runs all three at once).
 
 Tools the project needs: xschem, ngspice 45 with the IHP OSDI models, the IHP SG13G2 kit under
-`$PDK_ROOT`, Python 3 with numpy and scipy, and `signoff`, the sign-off command installed on the
+`$PDK_ROOT`, Python 3 with its venv module, and `signoff`, the sign-off command installed on the
 machine. Only signoff's last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what
 failed is all on the pending list.

@@ -15,3 +15,57 @@ Each entry names the run that showed it (a scratch ngspice run of the cells at t
 3. **Output follower loses 28%.** 4 mA followers into 50 ohm a side lose to their ~16 ohm output
    resistance; the pair's gain was raised from 0.65 to 0.95 (Rd 700 -> 500 ohm) instead: Zt at
    100 MHz 57.3 dBohm.
+4. **The replica's loop rang with 27 deg of phase margin.** stab_tia at tt (schematic, run of
+   `signoff sim signoff/autia13.toml stab_tia --corner tt`) found the full-gain and reduced-gain
+   loops at 75 deg but tia_ref's own loop at 26.7 deg with its crossover at 86 GHz. Cause: the
+   replica has no Rf, so its follower closes a unity-feedback loop around a gain of about 10 with
+   nothing to set its bandwidth. Fix: 0.49 pF cap_cmim (CCR) on colr makes the dominant pole. The
+   replica's crossover is now 2.2 to 3.7 GHz with 96 to 98 deg, and the worst of the three loops is
+   66.9 deg (reduced gain, ss_cold). colr is a DC reference, so nothing else moved.
+5. **HBT Vce through a step of the average current (row vce_max, still open).** A 0 to 500 uA step
+   in 27 ps puts the whole 500 uA through Rf until the offset loop catches up (0.3 us at tt), so fb
+   and col fall 0.6 V. pa_pair's QA follows col down while its collector rises, reaching 1.87 V at
+   tt, and Q3 reaches 1.80 V. The step back at ss_cold runs the TIA out of room (col at 2.37 V
+   against 2.375 V), Q2 turns off and Q1 reaches 2.21 V. Three attempts were made on scratch copies
+   of tia and tia_ref with plain transient decks of the whole circuit:
+   - First cut, no bound on the excursion: 1.87 V (tt), 2.21 V (ss_cold), 1.82 V (ff_hot).
+   - A clamp across Rf from two npn13G2 (Nx=1). One has its collector on in and its emitter on fb,
+     with its base on a bias 0.24 V below the replica's col level. The other runs from Q3's
+     collector into in, with its base 0.24 V below col. The clamp conducts with about 100 ohm of
+     incremental resistance, which makes the TIA loop oscillate. At tt, in rang between 0.85 and
+     0.96 V for as long as the clamp held, and the transient stalled. At ff_hot, where the run
+     finished, Q3 still reached 1.69 V.
+   - The same clamp with about 300 ohm of rppd in each emitter is stable. It holds in - fb to
+     0.36 V and gives 1.52 V (QA) and 1.57 V (Q3) at tt. THD at tt rose from 0.81 % to 8.8 %.
+   The cause is a conflict in the gain plan, not in the clamp. At 500 uApp the gain control
+   settles with Mg barely conducting, because the full-gain output (725 ohm, 362 mVpp) only just
+   reaches the detector's threshold. fb therefore swings ±0.30 V in the THD case, and the
+   clamp has to stay off there. The step, however, must be held below about 0.3 V, because QA's
+   Vce grows 1.5 V per volt of col drop from 1.0 V at rest. The fix changes the architecture:
+   settle 500 uApp with about 4 dB of reduction (a lower detector threshold), so that a clamp near
+   0.28 V has room, and lower the rest Vce of QA and Q3. Such a change is reviewed before it is
+   built. Until then the row stays open at 2.21 V (ss_cold).
+6. **stab_agc read 269 deg at tt.** The bench took -i(Vh) as the current that the amplifier
+   pushes into vagc, but ngspice's i(V) is already the current into the source's + node. The sign
+   was reversed and gm came out as -9.1 uS. With d|Zt|/dvagc < 0, T had +90 deg at crossover, and
+   the phase-margin code accepted a starting phase just under +90 deg. The "negative feedback" flag
+   read Re T at 10 Hz, which the detector pole makes positive for either sign. The detector was
+   also timed with a DC step, which measures the follower's small-signal constant and not the
+   envelope response. Fix: the phase-margin code sets the starting phase from the loop's
+   integrator count and sign, and returns a value in (-180, 180] deg. stab_agc takes each
+   factor's sign from a simulation and times the detector with 1 GHz amplitude steps (attack
+   24 ns, decay 59 ns at tt). It also checks the sign of T against two closed-loop drift runs.
+   Result: 86.2 to 88.6 deg over the corners, and -92.5 deg at tt with the amplifier's inputs
+   swapped.
+7. **ac_min printed no figure at ff_hot.** With the detector overdriven by 0.4 V, vagc stopped
+   0.17 V below vmax. The detector followers and the replica saturated against hc, which sat only
+   one Vbe up (0.72 V), so h - r was only 54 mV. The 4u/1u PMOS pair also left 2.25 uA of its
+   5.6 uA tail on M2, and M8 (2u/2u) was in triode. Fix: RHL (8 kohm in series with the hc diode)
+   lifts hc by 0.25 to 0.45 V. M1/M2 go to 40u/1u and M7/M8 to 60u/2u, all in weak inversion.
+   vagc now rails within 4, 1 and 10 mV of vmax at tt, ss_cold and ff_hot. The low rail at no
+   signal is 0.05 to 0.07 V. The loop balances at 0.32, 0.39 and 0.48 Vpp differential output
+   (ss_cold, tt, ff_hot).
+8. **startup stopped at ff_hot after the agc change.** In the 500 uA case, Q1 leaves saturation
+   during the supply ramp, and ngspice stopped with 'timestep too small' at 6.27 us. Up to that
+   moment the agc waveforms matched those of the old cell to four digits. Fix in the bench: the
+   transient step is limited to 2 ns. The result is 0.86 us at ff_hot, as before.
