@@ -41,7 +41,7 @@ signoff: netlists venv
 	  echo "== signoff run $$c"; signoff run $$c; done
 	@echo "== signoff/pending (open items)"; cat signoff/pending
 
-test: venv pytest signoff
+test: pytest signoff
 
 # the eye is plotted even when a row fails, and make still fails after it
 sim: netlists venv

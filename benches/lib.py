@@ -225,22 +225,6 @@ def replace_subckt(text, name, new_body_fn):
     return "\n".join(out)
 
 
-def break_emitter(lines, dev, node, newnode, vline, iline):
-    """Move the emitter of device DEV from NODE to NEWNODE and add the injection sources."""
-    out, hit = [], False
-    for line in lines:
-        tok = line.split()
-        if tok and tok[0].lower() == dev.lower():
-            if tok[3].lower() != node:
-                raise SystemExit(f"{dev}: emitter is {tok[3]}, expected {node}")
-            tok[3] = newnode
-            line, hit = " ".join(tok), True
-        out.append(line)
-    if not hit:
-        raise SystemExit(f"no device {dev} to break the loop at")
-    return out + [vline, iline]
-
-
 def top_text(detector_overdrive=None):
     """The top level autia13 as assembled in spice/autia13.spice; with detector_overdrive (V) the
     AGC loop is opened at the detector's inputs, which see outp + overdrive and outn."""

@@ -31,6 +31,11 @@ def fail(msg):
     raise SystemExit(f"stab_agc: {msg}")
 
 
+def sweep(tag, title, body, steps):
+    """Run a deck of HDR, body and a .control block of per-point steps; return its log."""
+    return lib.run(tag, f"* {title}\n{HDR}{body}.control\n{steps}.endc\n.end\n")
+
+
 def columns(name, n):
     d = lib.data(name, width=2)
     if d.shape[1] != 1 + 2 * n:
@@ -51,9 +56,8 @@ lines = "".join(f"alterparam vset = {v}\nreset\nop\nlet vm = v(xdut.vmax)\nlet c
                 f"echo \"vmax_{k} = $&vm\"\necho \"cm_{k} = $&cm\"\n"
                 f"ac lin 1 1e8 1e8\nlet z = abs(v(outp)-v(outn))\necho \"zt_{k} = $&z\"\n"
                 for k, v in enumerate(pts))
-deck = (f"* stab_agc zt(vagc)\n{HDR}{top_open}\n.param vset=0.2 yac=0\n{bench}Iph 0 j dc 0 ac 1\n"
-        f".control\n{lines}.endc\n.end\n")
-log = lib.run("agc_zt", deck)
+log = sweep("agc_zt", "stab_agc zt(vagc)",
+            f"{top_open}\n.param vset=0.2 yac=0\n{bench}Iph 0 j dc 0 ac 1\n", lines)
 vmax = lib.value(log, "vmax_0")
 zt = np.array([lib.value(log, f"zt_{k}") for k in range(len(pts))])
 cm_out = np.array([lib.value(log, f"cm_{k}") for k in range(len(pts))])
@@ -70,9 +74,8 @@ print(f"stab_agc: vmax {vmax:.3f} V, Zt {zt[0]:.0f} ohm at {pts[0]:.2f} V; Mg ac
 # the core's admittance on vagc
 lines = "".join(f"alterparam vset = {pts[k]}\nreset\nac dec 20 10 1e8\nwrdata agc_ycore_{k}.txt i(v.xdut.vset)\n"
                 for k in active)
-deck = (f"* stab_agc core admittance on vagc\n{HDR}{top_open}\n.param vset=0.2 yac=1\n{bench}Iph 0 j dc 0\n"
-        f".control\n{lines}.endc\n.end\n")
-lib.run("agc_ycore", deck)
+sweep("agc_ycore", "stab_agc core admittance on vagc",
+      f"{top_open}\n.param vset=0.2 yac=1\n{bench}Iph 0 j dc 0\n", lines)
 y_core = {}
 for k in active:
     f_y, (i_src,) = columns(f"agc_ycore_{k}.txt", 1)
@@ -86,9 +89,8 @@ ref = "Ical 0 ncal dc 1u\nVcal ncal 0 dc 0\n"
 lines = "".join(f"alterparam vh = {pts[k]}\nalterparam ocmv = {cm_out[k]}\nreset\n"
                 f"dc Vd 0 0.6 0.001\nwrdata agc_gm_{k}.txt v(xagc.h)-v(xagc.r) i(Vh) i(Vcal)\n"
                 for k in active)
-deck = (f"* stab_agc amplifier\n{HDR}{cell}{ref}.param vh=1 ocmv=1\nVd dd 0 dc 0\nVh vagc 0 dc {{vh}}\n"
-        f".control\n{lines}.endc\n.end\n")
-lib.run("agc_amp", deck)
+sweep("agc_amp", "stab_agc amplifier",
+      f"{cell}{ref}.param vh=1 ocmv=1\nVd dd 0 dc 0\nVh vagc 0 dc {{vh}}\n", lines)
 amp = {}
 for k in active:
     g = lib.data(f"agc_gm_{k}.txt")
@@ -120,9 +122,9 @@ lines = "".join(f"alterparam vh = {pts[k]}\nalterparam ocmv = {cm_out[k]}\nalter
                 f"wrdata agc_ycell_{k}.txt i(Vh)\n"
                 f"alterparam yac = 0\nalterparam xac = 1\nreset\nac dec 20 10 1e8\n"
                 f"wrdata agc_gmf_{k}.txt i(Vh) v(xagc.h)-v(xagc.r)\n" for k in amp)
-deck = (f"* stab_agc amplifier small signal\n{HDR}{cell}.param vh=1 ocmv=1 vd=0 yac=0 xac=0\n"
-        f"Vd dd 0 dc {{vd}} ac {{xac}}\nVh vagc 0 dc {{vh}} ac {{yac}}\n.control\n{lines}.endc\n.end\n")
-lib.run("agc_yamp", deck)
+sweep("agc_yamp", "stab_agc amplifier small signal",
+      f"{cell}.param vh=1 ocmv=1 vd=0 yac=0 xac=0\nVd dd 0 dc {{vd}} ac {{xac}}\nVh vagc 0 dc {{vh}} ac {{yac}}\n",
+      lines)
 y_cell, gm_f = {}, {}
 for k in amp:
     f_c, (i_src,) = columns(f"agc_ycell_{k}.txt", 1)
