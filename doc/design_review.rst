@@ -166,3 +166,26 @@ Findings of the work
      - A 0.49 pF cap_cmim on colr sets the dominant pole, giving a crossover of 2.2 to 3.7 GHz
        and 96 to 98 deg.
      - stab_tia (its worst of full, reduced and replica).
+   * - S7
+     - thd gave no value at any corner. It saved ``xdut.xcore.xtia.fb``, but fb is the core's net
+       ``xdut.xcore.fb``.
+     - medium
+     - The bench probes the core's net.
+     - thd at every corner (0.66 to 3.0 %).
+   * - S8
+     - stab_tia stopped with an undefined parameter, because the ``.param`` line stood above the
+       deck's title line. stab_dcoc was listed in the configuration, but its bench did not exist.
+     - medium
+     - Both benches build their decks through one double-injection routine that writes the title
+       line first. stab_dcoc breaks the offset loop at the sink's base, at 0, 250 and 500 uA, and
+       the integrator's own loop at its capacitor.
+     - stab_tia and stab_dcoc at every corner.
+   * - S9
+     - ``make sim`` failed on a fresh clone with an empty HOME, because only the CI script made the
+       Python environment. The pending list named rows that pass and cells that exist. The project
+       held a schematic writer.
+     - low
+     - The Makefile makes the environment for ``make sim`` and ``make test``, and ``make sim`` ends
+       with the eye plot. The pending list holds only what fails or is not built. The schematic
+       writer is removed.
+     - ``make sim`` on a fresh clone, ``.ci/run``.

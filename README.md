@@ -33,7 +33,7 @@ post-amplifier.
 ## Results
 
 Figures from the schematic (no block is drawn yet). They come from the `signoff run
-signoff/autia13.toml` that `.ci/run` made on a clean clone of commit c64a76a. Offset is the worst
+signoff/autia13.toml` that `.ci/run` made on a clean clone of commit b383492. Offset is the worst
 of 30 mismatch samples at each corner. Open rows stand in `signoff/pending`, which CI prints.
 
 | row | limit | tt | ss_cold | ff_hot | status |
