@@ -3,6 +3,7 @@
 #   make pytest    - netlists and the pytest suite
 #   make test      - netlists, the pytest suite, then signoff run on each configuration (what CI runs)
 #   make netlists  - xschem netlists of every leaf cell into build/xschem/
+#   make crossings - each block's shortest bench at the crossings of its ranges, tabled in doc/crossings.md
 PY      ?= python3
 JOBS    ?= 2
 VENV     = build/venv
@@ -12,7 +13,7 @@ NETS     = $(CELLS:%=build/xschem/%.spice)
 SIM      = build/signoff/sim
 EYE      = build/pam4_eye_tt.png
 
-.PHONY: netlists venv test pytest signoff sim clean
+.PHONY: netlists venv test pytest signoff sim crossings clean
 netlists: $(NETS)
 
 build/xschem/%.spice: cells/%.sch cells/%.sym
@@ -31,7 +32,7 @@ $(VENV)/.installed:
 	touch $@
 
 # signoff runs the benches' python3 from PATH, so the venv goes first
-pytest signoff sim: private export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+pytest signoff sim crossings: private export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 pytest: netlists venv
 	python3 -m pytest -q tests
@@ -48,6 +49,11 @@ sim: netlists venv
 	@rm -f $(EYE)
 	signoff sim signoff/autia13.toml ac pam4 thd --corner tt -j $(JOBS) --out $(SIM); status=$$?; \
 	  python3 benches/eye_plot.py $(SIM)/spec/pam4/tt $(EYE) || exit 1; exit $$status
+
+# the table is written even when a row fails, and make still fails after it
+crossings: netlists venv
+	signoff run signoff/crossings.toml -j $(JOBS); status=$$?; \
+	  python3 tools/crossings_table.py || exit 1; exit $$status
 
 clean:
 	rm -rf build

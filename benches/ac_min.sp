@@ -9,7 +9,7 @@ vcc vcc 0 {vdd}
 Xl pd in lpeak
 Xcore in colref op on vagc vcas ibn vtrk vcc 0 core
 Xref colref vcas ibn vtrk vcc 0 tia_ref
-Xout op on outp outn vcc 0 pa_out
+Xout op on outp outn vtrk vcc 0 pa_out
 Xagc dp dn vagc ibn vref vmax vcc 0 agc
 Xdcoc outp outn in ibn vcc 0 dcoc
 Xbias ibn vcas vref vmax vcc 0 bias

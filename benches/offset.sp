@@ -1,13 +1,30 @@
 * offset: differential output offset after the offset loop, worst over 0 to 500 uA average.
 * .dc sweep of the photocurrent; run with 30 fixed-seed mismatch samples at each corner.
-* Printed as a magnitude in mV.
+* vos_mv is a magnitude in mV. The two pairing figures are signed mV at the TIA collector.
 .include fixture.spice
 Iph 0 j dc 0
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(xdut.in) v(xdut.colref) v(xdut.xcore.col) v(xdut.xcore.fb)
 .control
 dc Iph 0 500u 25u
 let vos = abs(v(outp)-v(outn))*1000
 meas dc vmax max vos
 echo "vos_mv = $&vmax"
+
+* pairing offsets, at 250 uA (point 10)
+let out = v(outp)-v(outn)
+let split = v(xdut.xcore.col)-v(xdut.colref)
+let rf = v(xdut.in)-v(xdut.xcore.fb)
+let level = split+rf
+* take the slopes from the loop's small residual steps from 250 to 500 uA, because ac and tf
+* do not match the dc slopes here (npn13G2 self-heating)
+let gain = (out[20]-out[10])/(split[20]-split[10])
+let droop = (level[20]-level[10])/(rf[20]-rf[10])
+* pair_offset_mv: col - colref that gives zero output from pa_pair and pa_out
+let pair = (split[10]-out[10]/gain)*1000
+* replica_offset_mv: col - colref with no current in Rf (tia against tia_ref)
+let replica = (level[10]-droop*rf[10])*1000
+* the loop pays for replica - pair as current through Rf
+echo "pair_offset_mv = $&pair"
+echo "replica_offset_mv = $&replica"
 .endc
 .end

@@ -106,9 +106,9 @@ C {sg13g2_pr/rppd.sym} 1000 1140 0 0 {name=RE model=rppd body=gnd spiceprefix=X 
 C {lab_pin.sym} 1000 1110 0 1 {name=l57 lab=es}
 C {lab_pin.sym} 1000 1170 0 1 {name=l58 lab=gnd}
 T {630 ohm degeneration: 0.34 V at 540 uA, Vbc <= 0.26 V at ff_hot; cuts collector shot noise by 1+gm*Re} 1060 1180 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1500 1140 0 0 {name=RPED model=rppd body=gnd spiceprefix=X w=0.5u l=76u b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 1140 0 0 {name=RPED model=rppd body=gnd spiceprefix=X w=0.5u l=30u b=0 m=1}
 C {lab_pin.sym} 1500 1110 0 1 {name=l59 lab=vcc}
 C {lab_pin.sym} 1500 1170 0 1 {name=l60 lab=in}
-T {38.7 kohm pedestal, 40 uA at tt; rppd (+170 ppm/K, +-10%) tracks better than rhigh over corners} 1560 1180 0 0 0.15 0.15 {}
+T {15.6 kohm pedestal, 100 uA at tt: covers about 100 mV of pairing offset at col at 2.375 V} 1560 1180 0 0 0.15 0.15 {}
 T {dcoc: DC offset-cancellation loop. Miller integrator on outp-outn drives a degenerated npn sink at in.} -400 -240 0 0 0.2 0.2 {}
 T {Loop: in up (photocurrent) -> outp-outn down -> integrator out up -> sink current up. Amp: PMOS pair, NMOS mirror, NMOS CS second stage, Miller Cc+Rz.} -400 -220 0 0 0.2 0.2 {}

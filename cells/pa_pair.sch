@@ -48,11 +48,11 @@ C {lab_pin.sym} 1000 330 0 1 {name=l21 lab=etb}
 C {lab_pin.sym} 1000 390 0 1 {name=l22 lab=gnd}
 T {41.7 ohm} 1060 400 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1500 360 0 0 {name=RLA model=rppd body=gnd spiceprefix=X w=4u l=3.64u b=0 m=1}
-C {lab_pin.sym} 1500 330 0 1 {name=l23 lab=vcc}
+C {lab_pin.sym} 1500 330 0 1 {name=l23 lab=vl}
 C {lab_pin.sym} 1500 390 0 1 {name=l24 lab=on}
-T {RL ~254 ohm: 0.61 V drop at tt keeps the pair's Vce <= 1.4 V at the peak} 1560 400 0 0 0.15 0.15 {}
+T {RL ~237 ohm, from vl: 0.65 V drop at tt, the gain's load} 1560 400 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 620 0 0 {name=RLB model=rppd body=gnd spiceprefix=X w=4u l=3.64u b=0 m=1}
-C {lab_pin.sym} 0 590 0 1 {name=l25 lab=vcc}
+C {lab_pin.sym} 0 590 0 1 {name=l25 lab=vl}
 C {lab_pin.sym} 0 650 0 1 {name=l26 lab=op}
 T {RL, matched} 60 660 0 0 0.15 0.15 {}
 C {capa.sym} 500 620 0 0 {name=CWOP value=10f}
@@ -63,6 +63,10 @@ C {capa.sym} 1000 620 0 0 {name=CWON value=10f}
 C {lab_pin.sym} 1000 590 0 1 {name=l29 lab=on}
 C {lab_pin.sym} 1000 650 0 1 {name=l30 lab=gnd}
 T {estimated wire load} 1060 660 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 880 0 0 {name=RCM model=rppd body=gnd spiceprefix=X w=20u l=2.1u b=0 m=1}
+C {lab_pin.sym} 0 850 0 1 {name=l31 lab=vcc}
+C {lab_pin.sym} 0 910 0 1 {name=l32 lab=vl}
+T {27 ohm common load: op and on 0.15 V lower (QA rests at 0.8 to 0.9 V of Vce), gain unchanged} 60 920 0 0 0.15 0.15 {}
 T {pa_pair: single-to-differential emitter-coupled pair. Split tails (one sink per emitter) put no DC} -400 -280 0 0 0.2 0.2 {}
 T {in the degeneration Rd; tails come from the tracking line, so the load drop tracks vcc - col level.} -400 -260 0 0 0.2 0.2 {}
 T {Gain (op-on)/col = 2 RL/(Rd + 2 re) ~ 0.95.  Tails are HBTs: a MOS sink's drain capacitance} -400 -240 0 0 0.2 0.2 {}

@@ -57,10 +57,10 @@ C {lab_pin.sym} 1480 360 0 0 {name=l26 lab=col}
 C {lab_pin.sym} 1520 390 0 1 {name=l27 lab=fb}
 C {lab_pin.sym} 1520 360 0 1 {name=l28 lab=gnd}
 T {Q3 emitter follower in the loop, 0.4 mA per emitter (tracking line's density)} 1560 400 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 620 0 0 {name=RC3 model=rppd body=gnd spiceprefix=X w=2u l=2.48u b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 620 0 0 {name=RC3 model=rppd body=gnd spiceprefix=X w=2u l=2.9u b=0 m=1}
 C {lab_pin.sym} 0 590 0 1 {name=l29 lab=vcc}
 C {lab_pin.sym} 0 650 0 1 {name=l30 lab=c3}
-T {Rc3 ~356 ohm: drop 0.57 V at tt tracks vcc - col (Q3 current from vtrk), keeps Vce3 <= 1.4 V} 60 660 0 0 0.15 0.15 {}
+T {Rc3 ~377 ohm: drop 0.7 V at tt tracks vcc - col (Q3 current from vtrk); Vce3 0.9 V at rest} 60 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 500 620 0 0 {name=Q3S model=npn13G2 Nx=4 spiceprefix=X}
 C {lab_pin.sym} 520 590 0 1 {name=l31 lab=fb}
 C {lab_pin.sym} 480 620 0 0 {name=l32 lab=vtrk}

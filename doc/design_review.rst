@@ -72,9 +72,10 @@ Review of the plan
        step moves fb and col by about 0.6 V.
      - high
      - vce includes a 0 to 500 uA step both ways, and startup runs at 0 and 500 uA. The bound on
-       the excursion is not built. Three attempts (design notes, item 5) show a conflict with the
-       THD case at the present gain plan. Row vce_max stays open at 2.21 V (ss_cold).
-     - vce and startup at every corner.
+       the excursion is not built. Four attempts (design notes, item 5, and the review of the
+       input clamps below) show a conflict with the THD case and the gain control's start-up.
+       Row vce_max stays open at 2.19 V (ss_cold, Q1).
+     - vce and startup at every corner, and vce at the four crossings.
    * - R8
      - No bench proves the gain-control loop's sign. A swapped amplifier input rails vagc high, and
        ac, noise and pam4 still pass.
@@ -145,7 +146,7 @@ Findings of the work
        the full-gain output of 362 mVpp only just reaches the detector threshold. fb swings
        ±0.30 V in the THD case, which is as much as a step may move it.
      - high
-     - Open. It blocks the bound on the step excursion (R7), see the design notes, item 5.
+     - Open. A lower detector threshold was tried with the input clamps and failed start-up (C2).
      - thd (prints vagc and Mg's Vds swing), vce.
    * - S5
      - stab_agc printed 269 deg, which is not a phase margin. One sign in its loop model was wrong,
@@ -189,3 +190,95 @@ Findings of the work
        with the eye plot. The pending list holds only what fails or is not built. The schematic
        writer is removed.
      - ``make sim`` on a fresh clone, ``.ci/run``.
+   * - S10
+     - At the crossings with 2.625 V, a 500 uApp signal at full gain took the output follower QON
+       to 1.60 V (ff_cold_slow_passives) and 1.55 V (ss_hot_high_supply). Each follower had its own
+       collector resistor, which moved the collector by the whole load current (1.8 mA).
+     - high
+     - The followers share one collector resistor with a cap_cmim, and HBT sinks on vtrk at 1.5
+       times the pair's tail current bias them. The load's differential current leaves the shared
+       node still, and its drop tracks the pair's load drop, so each follower's Vce is its Vbe.
+       The pair's loads hang from a common 27 ohm resistor, which lowers QA's rest Vce by 0.15 V.
+     - vce at every corner and at the crossings (``make crossings``).
+   * - S11
+     - The worst offset sample at every corner (7.8 mV at tt) was the offset loop out of range at
+       no photocurrent: the pairing offset needed 62.7 mV across Rf and the pedestal covered
+       43.7 mV.
+     - medium
+     - The pedestal is 15.6 kohm (100 uA at tt), which covers about 100 mV at 2.375 V. The offset
+       bench prints each sample's pairing offsets (``pair_offset_mv``, ``replica_offset_mv``).
+     - offset, 30 samples at each corner.
+   * - S12
+     - With the followers' sinks at the pair's tail current (2.7 mA), THD at ss_cold rose from 3.0
+       to 4.0 %, because the load's 1.8 mA took each follower close to cut-off.
+     - medium
+     - The sinks carry 1.5 times the tail current (3.6 mA at tt).
+     - thd at every corner.
+
+Review of the input clamps
+--------------------------
+
+The step of the average current (R7) was to be bounded by two npn13G2 clamps across Rf, with a
+threshold near 0.3 V made from a divider across Q3's Vbe and a PTAT current, and by a gain plan
+that settles 500 uApp with about 4 dB of gain reduction (a smaller detector threshold current).
+In scratch transient runs this held every Vce in the step below 1.52 V. The change was reviewed
+by reading and short ngspice runs before it was built. The findings below stopped it, so it is
+not built. The output followers, the pair's common load and the larger pedestal of that change
+had no finding against them and are built (S10, S11).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - C1
+     - Each clamp carried 25 uA once the voltage across Rf reached 100 to 170 mV, well below its
+       0.3 V nominal. At ss_cold with the gain control settled (165 mVpp out, ±145 mV across Rf),
+       the clamps peaked at 34 and 49 uA and THD was 4.2 %, mostly HD3, against 0.3 % HD3 without
+       them. With ±27 mV of pairing offset (one standard deviation), which the offset loop pays as
+       current through Rf, THD reached 5.6 %.
+     - high
+     - Not built. An exponential clamp needs about 0.13 V from its onset to the step's current,
+       and the step allows no more than about 0.35 V across Rf, so no threshold fits both.
+     - Scratch runs of the review. The thd row runs without mismatch, so it would not have seen
+       the offset case.
+   * - C2
+     - The smaller detector threshold current left only 6 to 10 mV at the gain-control
+       amplifier's input at no signal. After the supply ramp vagc rose to 0.63 V and fell at
+       0.01 V/us, so start-up at ss_cold with 500 uA took 26.5 us against 20 us.
+     - high
+     - Not built. The threshold stays as it is.
+     - startup at every corner.
+   * - C3
+     - With a clamp conducting, the TIA loop showed 2.3 to 4.8 dB of closed-loop peaking at fb,
+       against 0.04 to 0.2 dB at rest. stab_tia never measures that state.
+     - medium
+     - Not built. A clamp would need its conducting state in stab_tia.
+     - None, the clamps are not built.
+   * - C4
+     - The clamps' capacitance took 0.4 GHz of bandwidth at ss_cold (7.75 GHz against 8.14 GHz).
+     - medium
+     - Not built.
+     - ac at every corner.
+   * - C5
+     - The replica's threshold sink (L = 2 um) did not scale 4:1 with the main one (L = 0.5 um),
+       so the two clamps' thresholds differed by 12 to 31 mV, which adds HD2.
+     - medium
+     - Not built. Unit devices would match them.
+     - None, the clamps are not built.
+   * - C6
+     - The doubled pedestal covered about 83 mV at col at 2.375 V, barely three standard deviations
+       of the pairing offsets.
+     - medium
+     - The pedestal is 2.5 times its first size (S11).
+     - offset, 30 samples at each corner.
+   * - C7
+     - The proposed netlists were hand edits, and the architecture's Q3 rest Vce was wrong at
+       ff_hot.
+     - low
+     - Not built. The built cells are drawn in xschem and netlisted by ``make netlists``.
+     - tests/test_netlists.py.

@@ -7,7 +7,7 @@
 Xl pd in lpeak
 Xcore in colref op on vagc vcas ibn vtrk vcc gnd core
 Xref colref vcas ibn vtrk vcc gnd tia_ref
-Xout op on outp outn vcc gnd pa_out
+Xout op on outp outn vtrk vcc gnd pa_out
 Xagc outp outn vagc ibn vref vmax vcc gnd agc
 Xdcoc outp outn in ibn vcc gnd dcoc
 Xbias ibn vcas vref vmax vcc gnd bias

@@ -27,8 +27,11 @@ post-amplifier.
 - `benches/` - ngspice decks and command benches, one for each row of the specification.
 - `autia13/` - measurement code (THD, PAM4 eye and symbol decisions, phase margin, noise
   integration), with its tests in `tests/`.
-- `signoff/` - the sign-off configuration, the locked limits copy, and `pending`, the open items.
-- `doc/` - the review table (`design_review.rst`) and the design notes.
+- `signoff/` - the sign-off configurations (`autia13.toml` at the specification's corners,
+  `crossings.toml` at the crossings of its ranges), the locked limits copy, and `pending`, the open
+  items.
+- `doc/` - the architecture (`architecture.md`), the review table (`design_review.rst`), the design
+  notes, and the crossing-corner results (`crossings.md`, written by `make crossings`).
 
 ## Results
 
@@ -65,6 +68,7 @@ catches up. `doc/design-notes.md` records three attempts to bound it.
     make sim       # the main job at typical: ac, pam4 and thd benches at tt, then the PAM4 eye plot
     make pytest    # netlists and the pytest suite of the measurement code
     make test      # netlists, the pytest suite, then signoff run on each configuration (CI runs this)
+    make crossings # each block's shortest bench at the four crossing corners, tabled in doc/crossings.md
 
 Each command sets itself up on a fresh machine. The first one creates the Python environment in
 `build/venv` (numpy, scipy, matplotlib and pytest from PyPI) and puts it first on `PATH` for

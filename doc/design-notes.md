@@ -43,8 +43,22 @@ Each entry names the run that showed it (a scratch ngspice run of the cells at t
    clamp has to stay off there. The step, however, must be held below about 0.3 V, because QA's
    Vce grows 1.5 V per volt of col drop from 1.0 V at rest. The fix changes the architecture:
    settle 500 uApp with about 4 dB of reduction (a lower detector threshold), so that a clamp near
-   0.28 V has room, and lower the rest Vce of QA and Q3. Such a change is reviewed before it is
-   built. Until then the row stays open at 2.21 V (ss_cold).
+   0.28 V has room, and lower the rest Vce of QA and Q3.
+   - Fourth attempt, that change, on a scratch copy of every cell: clamps with 150 ohm emitters
+     and a threshold from a divider across Q3's Vbe (12 %) plus a 76 uA PTAT current, a detector
+     threshold current of a third, Q3's rest Vce lowered to 0.85 V and QA's to 0.85 V. The step
+     gave 1.43 V (tt), 1.50 V (ss_cold) and 1.34 V (ff_hot), all Q3, and THD 2.7, 4.0 and 3.4 %.
+     The review of the change (the review table, C1 to C7) found the clamps conducting 34 to
+     49 uA at the settled 500 uApp signal, THD of 5.6 % with one standard deviation of pairing
+     offset, and start-up at ss_cold slowed to 26.5 us by the smaller threshold. It was not
+     built. The clamp's exponential needs about 0.13 V from its onset to the step's current, and
+     the room between the settled signal (about ±0.15 V with offset) and the step's limit (about
+     0.35 V) is not enough for that with a spread of its threshold over the corners.
+   The row stays open at 2.19 V (ss_cold, Q1 in the falling step). The parts of the change that
+   had no finding are built: the output followers on a shared collector and the pair's common
+   load (items 9 and 11), which leave the DC and signal cases at 1.42 V or below at every corner.
+   A way on is a clamp at Q1's cascode node for the falling step, which touches no signal, with a
+   sharper clamp (one with gain) or a faster offset path for the rising step.
 6. **stab_agc read 269 deg at tt.** The bench took -i(Vh) as the current that the amplifier
    pushes into vagc, but ngspice's i(V) is already the current into the source's + node. The sign
    was reversed and gm came out as -9.1 uS. With d|Zt|/dvagc < 0, T had +90 deg at crossover, and
@@ -69,3 +83,20 @@ Each entry names the run that showed it (a scratch ngspice run of the cells at t
    during the supply ramp, and ngspice stopped with 'timestep too small' at 6.27 us. Up to that
    moment the agc waveforms matched those of the old cell to four digits. Fix in the bench: the
    transient step is limited to 2 ns. The result is 0.86 us at ff_hot, as before.
+9. **Output follower over 1.5 V at 2.625 V.** The crossings run (``make crossings``) found QON at
+   1.60 V (ff_cold_slow_passives) with a 500 uApp signal at full gain. The 100 ohm load takes up to
+   1.8 mA from one follower, and each follower's own collector resistor turned that into a rise of
+   its collector while its emitter fell. Fix: both followers share one collector resistor (97 ohm,
+   with a 0.6 pF cap_cmim), whose current the load does not change, and HBT sinks on vtrk set
+   their current. The shared drop equals the pair's load drop, so each follower's Vce is its Vbe
+   (0.83 to 0.90 V at rest). The pair's loads now hang from a common 27 ohm resistor, which lowers
+   QA's rest Vce to 0.81 to 0.91 V.
+10. **Offset loop out of range in one sample.** The offset bench's new pairing printout showed the
+    worst sample at every corner (7.8 mV at tt) with the loop's sink fully off at no
+    photocurrent: the pairing offset needed 62.7 mV across Rf, and the pedestal gave 43.7 mV.
+    Fix: the pedestal is 15.6 kohm instead of 39 kohm. At ss_cold the worst of 30 samples fell from
+    5.6 to 3.9 mV.
+11. **THD at ss_cold rose to 4.0 % with the new followers.** Their sinks first copied the pair's
+    tail (2.7 mA at tt), and the load's 1.8 mA took a follower close to cut-off. Fix: the sinks
+    carry 1.5 times the tail current, and the shared resistor is two thirds of its first value.
+    THD at ss_cold is 3.4 %.

@@ -28,7 +28,9 @@ matched C from the non-inverting input to gnd. That gives out = (outn - outp)/(s
 - Sink: npn13G2 Nx=1 with 630 ohm rppd in the emitter (0.34 V at 540 uA). There is a 20 kohm /
   2 pF RC (4 MHz) between the amplifier and the base. It keeps the amplifier's and the resistor's
   noise out of `in` above a few MHz. Base-current drop is at most 24 mV (ss_cold).
-- Pedestal: 38.7 kohm rppd, giving 40 uA at tt, 31 uA at ss_cold and 50 uA at ff_hot. The first
+- Pedestal: 15.6 kohm rppd, about 100 uA at tt. It was 38.7 kohm (40 uA at tt, 31 uA at ss_cold,
+  50 uA at ff_hot) until the mismatch run showed the loop out of range at no photocurrent in one
+  sample (design notes, item 10). The table below is from the 38.7 kohm version. The first
   cut used rhigh, which gave 33..64 uA, and the higher ff_hot pedestal put the noise at
   4.16 pA/rtHz. rppd tracks the corners better (+-10 %, +170 ppm/K). Its cost is about 7 fF of
   distributed parasitic on `in`, against about 1 fF for the rhigh version.

@@ -1,0 +1,52 @@
+# Crossings
+
+autia13 is run at four crossings of its process, supply, temperature and passive ranges,
+beyond the three corners of the specification. Each block gets its shortest bench there, and
+every row below holds the limit of the matching row of the specification. The configuration
+is `signoff/crossings.toml`, and CI runs it with the others.
+
+| Bench | Blocks it exercises | Rows |
+|---|---|---|
+| ac | tia, pa_pair, pa_out at full gain | zt_100mhz, bw_3db, peaking_full |
+| ac_min | agc at its ceiling | peaking_reduced |
+| noise | the whole front end at full gain | noise_avg |
+| offset | dcoc, tia_ref | offset |
+| startup | bias | startup |
+| vce | every HBT | vce_max |
+
+The offset bench is a plain .dc sweep with no mismatch samples, so its figure is the
+systematic offset only.
+
+## Corners
+
+| Corner | Process | VDD (V) | Temperature (C) | Resistors | Capacitors | HBT |
+|---|---|---|---|---|---|---|
+| ss_cold_fast_passives | ss | 2.375 | -20 | bcs | bcs | wcs |
+| ff_hot_low_supply | ff | 2.375 | 85 | bcs | bcs | bcs |
+| ss_hot_high_supply | ss | 2.625 | 85 | wcs | wcs | wcs |
+| ff_cold_slow_passives | ff | 2.625 | -20 | wcs | wcs | bcs |
+
+## Results
+
+| Row | Limit | Unit | ss_cold_fast_passives | ff_hot_low_supply | ss_hot_high_supply | ff_cold_slow_passives | Status |
+|---|---|---|---|---|---|---|---|
+| zt_100mhz | >= 50 | dBohm | 56.04 | 57.05 | 57.82 | 59.15 | met |
+| bw_3db | >= 7 | GHz | 9.63 | 10.84 | 9.113 | 10.32 | met |
+| peaking_full | <= 2 | dB | 0.2631 | 0.3651 | 0.5603 | 0.4039 | met |
+| peaking_reduced | <= 2 | dB | 1.426 | 1.36 | 1.801 | 1.338 | met |
+| noise_avg | <= 20 | pA/rtHz | 11.05 | 12.2 | 12.3 | 9.764 | met |
+| offset | <= 10 | mV | 0.01627 | 0.03155 | 0.04619 | 0.01206 | met |
+| startup | <= 20 | us | 0.696 | 0 | 1.748 | 2.696 | met |
+| vce_max | <= 1.5 | V | 1.726 | 1.665 | 1.933 | 1.902 | failed (pending) |
+
+The verdict of the run was SIGNOFF OPEN. Passed: lock. Not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults. Open: spec.
+
+Rows that are not met, with the text of the verdict:
+
+- vce_max: 1.9328 V (at most 1.5) at ss_hot_high_supply; 4 values from 1.6649 to 1.9328, 4 outside
+
+## Origin
+
+Written by `tools/crossings_table.py` after `make crossings` (`signoff run signoff/crossings.toml`),
+from `build/signoff/crossings/report.json` and `spec/values.csv`. Commit d53e872 with local changes, run of
+2026-12-22 21:39 UTC.
