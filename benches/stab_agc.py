@@ -24,7 +24,7 @@ HDR = f".include {lib.env('SIGNOFF_HEADER')}\n{NET}\n{lib.ASSEMBLIES}\n"
 F_SIG = 1e9
 A_LO, A_HI = 0.15, 0.25            # differential peak amplitudes around the threshold
 LADDER = [0.08, 0.35, 0.5, 0.7]    # then below and above it, to the output stage's limit
-SETTLE, STAIR = 0.8e-6, 0.3e-6     # length of the steps
+SETTLE, STAIR = 0.8e-6, 0.5e-6     # length of the steps
 
 
 def fail(msg):

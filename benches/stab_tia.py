@@ -20,7 +20,9 @@ cases = [("full", tia_brk, lib.top_text(), MAIN), ("reduced", tia_brk, lib.top_t
          ("replica", ref_brk, lib.top_text(), REPL)]
 res = []
 for tag, net, top, (y, x, vs) in cases:
-    f, T, log = lib.loop_gain(f"stab_{tag}", net, top, y, x, vs, check=chk)
+    # the offset loop's own gain still reaches into 10 MHz and bends |T| there, so the sweep
+    # starts a decade above it
+    f, T, log = lib.loop_gain(f"stab_{tag}", net, top, y, x, vs, fstart=1e8, check=chk)
     vagc = lib.value(log, "vagc_now")
     if tag == "full" and vagc > 0.4:
         raise SystemExit(f"stab_tia: vagc {vagc:.3f} V at no signal: not full gain")

@@ -214,6 +214,13 @@ Findings of the work
      - medium
      - The sinks carry 1.5 times the tail current (3.6 mA at tt).
      - thd at every corner.
+   * - S13
+     - After the post-amplifier change, stab_tia gave no value at ff_hot (the offset loop's gain
+       at 10 MHz looked like an integrator) and stab_agc none at ss_cold (the detector's stair
+       was too short for its slower decay).
+     - medium
+     - stab_tia sweeps from 100 MHz, and stab_agc's stairs are 0.5 us (design notes, item 12).
+     - stab_tia and stab_agc at every corner.
 
 Review of the input clamps
 --------------------------

@@ -54,9 +54,10 @@ Each entry names the run that showed it (a scratch ngspice run of the cells at t
      built. The clamp's exponential needs about 0.13 V from its onset to the step's current, and
      the room between the settled signal (about ±0.15 V with offset) and the step's limit (about
      0.35 V) is not enough for that with a spread of its threshold over the corners.
-   The row stays open at 2.19 V (ss_cold, Q1 in the falling step). The parts of the change that
+   The row stays open at 2.24 V (ss_cold, Q1 in the falling step). The parts of the change that
    had no finding are built: the output followers on a shared collector and the pair's common
-   load (items 9 and 11), which leave the DC and signal cases at 1.42 V or below at every corner.
+   load (items 9 and 11), which leave the DC and signal cases at 1.37 V or below at the three
+   corners and 1.42 V or below at the crossings.
    A way on is a clamp at Q1's cascode node for the falling step, which touches no signal, with a
    sharper clamp (one with gain) or a faster offset path for the rising step.
 6. **stab_agc read 269 deg at tt.** The bench took -i(Vh) as the current that the amplifier
@@ -100,3 +101,11 @@ Each entry names the run that showed it (a scratch ngspice run of the cells at t
     tail (2.7 mA at tt), and the load's 1.8 mA took a follower close to cut-off. Fix: the sinks
     carry 1.5 times the tail current, and the shared resistor is two thirds of its first value.
     THD at ss_cold is 3.4 %.
+12. **Two benches gave no value after the post-amplifier change** (CI run on commit fc5acca).
+    stab_tia at ff_hot read a phase 281 deg past the margin window at full gain: the offset
+    loop's own gain still bent |T| at 10 MHz (18 there against 11.7 from 40 MHz up), so the
+    low-frequency slope counted an integrator that the TIA loop does not have. Fix: the sweep
+    starts at 100 MHz. The margins are 66.7 to 78.8 deg, as before. stab_agc at ss_cold found the
+    detector still moving (1.3 mV) at the end of its 0.3 us stair from 0.15 to 0.08 V: with the
+    output common mode 0.15 V lower, the held node decays more slowly. Fix: 0.5 us stairs. The
+    margins are 85.1 to 87.8 deg.
