@@ -36,32 +36,35 @@ post-amplifier.
 ## Results
 
 Figures from the schematic (no block is drawn yet). They come from the `signoff run
-signoff/autia13.toml` that `.ci/run` made on a clean clone of commit b383492. Offset is the worst
+signoff/autia13.toml` that `.ci/run` made on a clean clone of commit cf89814. Offset is the worst
 of 30 mismatch samples at each corner. Open rows stand in `signoff/pending`, which CI prints.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| Zt at 100 MHz, full gain (dBohm) | >= 50 | 57.25 | 57.60 | 56.76 | met on the schematic |
-| -3 dB bandwidth, full gain (GHz) | >= 7 | 9.32 | 8.14 | 10.60 | met on the schematic |
-| peaking, full gain (dB) | <= 2 | 0.25 | 0.20 | 0.31 | met |
-| peaking, fully reduced gain (dB) | <= 2 | 0.95 | 0.93 | 1.01 | met |
-| input-referred noise, 0.1 to 7 GHz (pA/rtHz) | <= 20 | 10.6 | 9.6 | 11.8 | met |
-| THD, 1 GHz, 500 uApp on 250 uA (%) | <= 5 | 0.82 | 3.02 | 0.66 | met |
-| output offset, 30 samples (mV) | <= 10 | 7.8 | 5.6 | 8.7 | met |
-| supply power (mW) | <= 75 | 51.6 | | | met |
-| HBT Vce, largest (V) | <= 1.5 | 1.87 | 2.21 | 1.82 | missed: step of the average current |
-| PAM4 eye at 25 Gb/s (%) | >= 50 | 92.9 | | | met |
+| Zt at 100 MHz, full gain (dBohm) | >= 50 | 57.61 | 57.69 | 57.39 | met on the schematic |
+| -3 dB bandwidth, full gain (GHz) | >= 7 | 9.97 | 8.78 | 11.21 | met on the schematic |
+| peaking, full gain (dB) | <= 2 | 0.41 | 0.38 | 0.44 | met |
+| peaking, fully reduced gain (dB) | <= 2 | 1.51 | 1.62 | 1.43 | met |
+| input-referred noise, 0.1 to 7 GHz (pA/rtHz) | <= 20 | 11.2 | 10.2 | 12.4 | met |
+| THD, 1 GHz, 500 uApp on 250 uA (%) | <= 5 | 0.62 | 3.40 | 0.45 | met |
+| output offset, 30 samples (mV) | <= 10 | 3.8 | 3.9 | 4.0 | met |
+| supply power (mW) | <= 75 | 50.5 | | | met |
+| HBT Vce, largest (V) | <= 1.5 | 1.75 | 2.24 | 1.67 | missed: step of the average current |
+| PAM4 eye at 25 Gb/s (%) | >= 50 | 92.7 | | | met |
 | PAM4 symbol errors | 0 | 0 | 0 | 0 | met |
-| TIA loop phase margin (deg) | >= 45 | 74.7 | 66.9 | 78.8 | met |
-| offset loop phase margin (deg) | >= 60 | 84.0 | 84.6 | 83.2 | met |
+| TIA loop phase margin (deg) | >= 45 | 74.4 | 66.7 | 78.8 | met |
+| offset loop phase margin (deg) | >= 60 | 83.7 | 84.5 | 82.5 | met |
 | integrator amplifier phase margin (deg) | >= 45 | 69.0 | 69.7 | 66.8 | met |
-| gain-control loop phase margin (deg) | >= 60 | 87.5 | 86.2 | 88.6 | met |
-| start-up after a 10 us ramp (us) | <= 20 | 6.5 | 14.6 | 0.9 | met |
+| gain-control loop phase margin (deg) | >= 60 | 86.5 | 85.1 | 87.8 | met |
+| start-up after a 10 us ramp (us) | <= 20 | 1.0 | 4.5 | 0.0 | met |
 | model bandwidth error (%) | <= 10 | | | | model not built |
 
-Zt and bandwidth bind on the extracted core, which is not drawn yet. The Vce row fails when a
-0 to 500 uA step of the average current puts the whole step through Rf until the offset loop
-catches up. `doc/design-notes.md` records three attempts to bound it.
+The PAM4 eye is 80.6 % at ss_cold and 91.9 % at ff_hot. Zt and bandwidth bind on the extracted
+core, which is not drawn yet. The Vce row fails only in the step of the average current: a 0 to
+500 uA step puts the whole step through Rf until the offset loop catches up. The DC range and the
+500 uApp signal stay at 1.37 V or below. `doc/design-notes.md` (item 5) records four attempts to
+bound the step, and `doc/design_review.rst` the review that stopped the fourth. The same rows at
+the four crossing corners are in `doc/crossings.md`, where only the Vce row fails too.
 
 ## Commands
 

@@ -30,23 +30,23 @@ systematic offset only.
 
 | Row | Limit | Unit | ss_cold_fast_passives | ff_hot_low_supply | ss_hot_high_supply | ff_cold_slow_passives | Status |
 |---|---|---|---|---|---|---|---|
-| zt_100mhz | >= 50 | dBohm | 56.04 | 57.05 | 57.82 | 59.15 | met |
-| bw_3db | >= 7 | GHz | 9.63 | 10.84 | 9.113 | 10.32 | met |
-| peaking_full | <= 2 | dB | 0.2631 | 0.3651 | 0.5603 | 0.4039 | met |
-| peaking_reduced | <= 2 | dB | 1.426 | 1.36 | 1.801 | 1.338 | met |
-| noise_avg | <= 20 | pA/rtHz | 11.05 | 12.2 | 12.3 | 9.764 | met |
-| offset | <= 10 | mV | 0.01627 | 0.03155 | 0.04619 | 0.01206 | met |
-| startup | <= 20 | us | 0.696 | 0 | 1.748 | 2.696 | met |
-| vce_max | <= 1.5 | V | 1.726 | 1.665 | 1.933 | 1.902 | failed (pending) |
+| zt_100mhz | >= 50 | dBohm | 56.04 | 57.04 | 57.82 | 59.15 | met |
+| bw_3db | >= 7 | GHz | 9.619 | 10.83 | 9.091 | 10.31 | met |
+| peaking_full | <= 2 | dB | 0.277 | 0.3822 | 0.586 | 0.4229 | met |
+| peaking_reduced | <= 2 | dB | 1.458 | 1.394 | 1.84 | 1.373 | met |
+| noise_avg | <= 20 | pA/rtHz | 11.06 | 12.21 | 12.32 | 9.774 | met |
+| offset | <= 10 | mV | 0.01629 | 0.0316 | 0.04613 | 0.01208 | met |
+| startup | <= 20 | us | 0.696 | 0 | 1.754 | 2.704 | met |
+| vce_max | <= 1.5 | V | 1.691 | 1.607 | 1.868 | 1.836 | failed (pending) |
 
-The verdict of the run was SIGNOFF OPEN. Passed: lock. Not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults. Open: spec.
+The verdict of the run was SIGNOFF OPEN. Not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals, faults. Open: spec.
 
 Rows that are not met, with the text of the verdict:
 
-- vce_max: 1.9328 V (at most 1.5) at ss_hot_high_supply; 4 values from 1.6649 to 1.9328, 4 outside
+- vce_max: 1.8682 V (at most 1.5) at ss_hot_high_supply; 4 values from 1.6075 to 1.8682, 4 outside
 
 ## Origin
 
 Written by `tools/crossings_table.py` after `make crossings` (`signoff run signoff/crossings.toml`),
-from `build/signoff/crossings/report.json` and `spec/values.csv`. Commit d53e872 with local changes, run of
-2026-12-22 21:39 UTC.
+from `build/signoff/crossings/report.json` and `spec/values.csv`. Commit cf89814, run of
+2026-12-22 22:12 UTC.
