@@ -1,11 +1,11 @@
 """Writes doc/crossings.md from the last `signoff run signoff/crossings.toml`.
 
-Figures come from spec/values.csv and each row's verdict from report.json, both as signoff left
-them in build/signoff/crossings. Nothing is judged here. A missing or unreadable report fails.
+The figures by corner come from spec/values.csv and each row's status from spec/table.md, the two
+tables that signoff leaves in build/signoff/crossings for datasheets. Nothing is judged here. A
+missing or unreadable table fails.
 """
 import csv
 import datetime
-import json
 import pathlib
 import subprocess
 import sys
@@ -13,10 +13,8 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "crossings.toml"
-RUN = ROOT / "build" / "signoff" / "crossings"
+SPEC = ROOT / "build" / "signoff" / "crossings" / "spec"
 DOC = ROOT / "doc" / "crossings.md"
-COMMAND = "make crossings"
-STATES = {"pass": "passed", "fail": "failed", "error": "failed to run", "open": "open", "n/a": "not applicable"}
 BLOCKS = {
     "ac": "tia, pa_pair, pa_out at full gain",
     "ac_min": "agc at its ceiling",
@@ -32,64 +30,46 @@ def fail(text):
     sys.exit(1)
 
 
-def git(*args):
-    return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-
-
 def commit():
     # the generated table itself is left out, so that writing it again does not mark the tree dirty
+    def git(*args):
+        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
     head = git("rev-parse", "--short", "HEAD")
-    dirty = git("status", "--porcelain", "--", ".", f":!{DOC.relative_to(ROOT)}")
-    return f"{head} with local changes" if dirty else head
-
-
-def limit(row):
-    return " and ".join(f"{sign} {row[key]:g}" for key, sign in (("min", ">="), ("max", "<=")) if key in row)
+    return f"{head} with local changes" if git("status", "--porcelain", "--", ".", f":!{DOC.relative_to(ROOT)}") else head
 
 
 def figures(path):
-    """{(row, corner): [values]} from values.csv; an absent file gives no figures."""
+    """{(row, corner): [values]} from values.csv."""
     found = {}
-    if not path.is_file():
-        return found
     with open(path, newline="") as stream:
         for line in csv.DictReader(stream):
             try:
-                value = float(line["value"])
+                found.setdefault((line["row"], line["where"]), []).append(float(line["value"]))
             except (KeyError, TypeError, ValueError):
                 fail(f"{path}: unreadable line {line}")
-            found.setdefault((line["row"], line["where"]), []).append(value)
     return found
 
 
-def verdicts(report):
-    spec = report.get("checks", {}).get("spec")
-    if not spec:
-        return {}, "the spec check did not run"
-    return {item["name"]: item for item in spec.get("items", [])}, ""
-
-
-def status(item):
-    if item is None:
-        return "missing", "no verdict in the report"
-    word = {"pass": "met", "fail": "failed", "error": "failed to run"}.get(item["status"], item["status"])
-    if "pending" in item:
-        word += " (pending)"
-    return word, item.get("text", "")
+def statuses(path):
+    """{about text: status} from table.md, whose first column is each row's about."""
+    found = {}
+    for line in path.read_text().splitlines()[2:]:
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cells) < 2:
+            fail(f"{path}: unreadable line {line!r}")
+        found[cells[0]] = cells[-1]
+    return found
 
 
 def main():
     try:
-        report = json.loads((RUN / "report.json").read_text())
         config = tomllib.loads(CONFIG.read_text())
-    except (OSError, ValueError) as error:
-        fail(f"no readable report: {error}")
-    if not isinstance(report, dict) or "verdict" not in report:
-        fail("report.json holds no verdict")
+        values = figures(SPEC / "values.csv")
+        status = statuses(SPEC / "table.md")
+    except OSError as error:
+        fail(f"no tables of a run: {error}")
     corners, rows = config["corner"], config["spec"]
-    values = figures(RUN / "spec" / "values.csv")
-    items, absent = verdicts(report)
-    finished = datetime.datetime.fromtimestamp((RUN / "report.json").stat().st_mtime, datetime.timezone.utc)
+    finished = datetime.datetime.fromtimestamp((SPEC / "table.md").stat().st_mtime, datetime.timezone.utc)
 
     text = [
         "# Crossings",
@@ -101,7 +81,7 @@ def main():
         "",
         "| Bench | Blocks it exercises | Rows |",
         "|---|---|---|",
-        *[f"| {name} | {blocks} | {', '.join(r['name'] for r in config['spec'] if r['figure'].split('.')[0] == name)} |"
+        *[f"| {name} | {blocks} | {', '.join(r['name'] for r in rows if r['figure'].split('.')[0] == name)} |"
           for name, blocks in BLOCKS.items()],
         "",
         "The offset bench is a plain .dc sweep with no mismatch samples, so its figure is the",
@@ -111,34 +91,23 @@ def main():
         "",
         "| Corner | Process | VDD (V) | Temperature (C) | Resistors | Capacitors | HBT |",
         "|---|---|---|---|---|---|---|",
+        *[f"| {c['name']} | {c['process']} | {c['vdd']} | {c['temp']} | {c.get('res', 'typ')} | "
+          f"{c.get('cap', 'typ')} | {c.get('hbt', 'typ')} |" for c in corners],
+        "",
+        "## Results",
+        "",
+        "| Row | Limit | Unit | " + " | ".join(c["name"] for c in corners) + " | Status |",
+        "|---" * (len(corners) + 4) + "|",
     ]
-    text += [f"| {c['name']} | {c['process']} | {c['vdd']} | {c['temp']} | {c.get('res', 'typ')} | "
-             f"{c.get('cap', 'typ')} | {c.get('hbt', 'typ')} |" for c in corners]
-
-    text += ["", "## Results", "",
-             "| Row | Limit | Unit | " + " | ".join(c["name"] for c in corners) + " | Status |",
-             "|---" * (len(corners) + 4) + "|"]
-    notes = []
     for row in rows:
-        cells = []
-        for corner in corners:
-            found = values.get((row["name"], corner["name"]))
-            cells.append(" ".join(f"{v:.4g}" for v in found) if found else "missing")
-        word, why = status(items.get(row["name"]))
-        text.append(f"| {row['name']} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {word} |")
-        if word != "met":
-            notes.append(f"- {row['name']}: {why or absent}")
-
-    grouped = {}
-    for name, check in report.get("checks", {}).items():
-        grouped.setdefault(check.get("status", "unknown"), []).append(name)
-    text += ["", f"The verdict of the run was SIGNOFF {report['verdict']}. "
-             + " ".join(f"{STATES.get(state, state).capitalize()}: {', '.join(names)}." for state, names in grouped.items())]
-    if notes:
-        text += ["", "Rows that are not met, with the text of the verdict:", "", *notes]
-    text += ["", "## Origin", "",
-             f"Written by `tools/crossings_table.py` after `{COMMAND}` (`signoff run signoff/crossings.toml`),",
-             f"from `build/signoff/crossings/report.json` and `spec/values.csv`. Commit {commit()}, run of",
+        limit = " and ".join(f"{sign} {row[key]:g}" for key, sign in (("min", ">="), ("max", "<=")) if key in row)
+        cells = [" ".join(f"{v:.4g}" for v in values.get((row["name"], c["name"]), [])) or "missing"
+                 for c in corners]
+        text.append(f"| {row['name']} | {limit} | {row.get('unit', '')} | " + " | ".join(cells)
+                    + f" | {status.get(row['about'], 'missing')} |")
+    text += ["", "Open rows stand in `signoff/pending`.", "", "## Origin", "",
+             "Written by `tools/crossings_table.py` after `make crossings` (`signoff run signoff/crossings.toml`),",
+             f"from signoff's `spec/values.csv` and `spec/table.md`. Commit {commit()}, run of",
              f"{finished:%Y-%m-%d %H:%M} UTC.", ""]
     DOC.write_text("\n".join(text))
     print(f"crossings_table: wrote {DOC.relative_to(ROOT)}")
