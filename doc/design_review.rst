@@ -221,6 +221,16 @@ Findings of the work
      - medium
      - stab_tia sweeps from 100 MHz, and stab_agc's stairs are 0.5 us (design notes, item 12).
      - stab_tia and stab_agc at every corner.
+   * - S14
+     - The offset bench's pairing figures need the DC gain of pa_pair and pa_out. ``.ac`` and
+       ``.tf`` give 0.624 against a DC slope of 0.676 at tt, because npn13G2 has self-heating
+       (with ``selft=0`` they agree).
+     - low
+     - The bench takes its slopes from the loop's residual DC steps between 250 and 500 uA. Zt
+       at 100 MHz is far above the thermal time constants, so the ac bench's small-signal figure
+       is the one that applies to the signal.
+     - offset (pairing figures checked against an open-loop sweep at the sink's base at three
+       corners, within 0.04 mV).
 
 Review of the input clamps
 --------------------------

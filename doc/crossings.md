@@ -30,23 +30,19 @@ systematic offset only.
 
 | Row | Limit | Unit | ss_cold_fast_passives | ff_hot_low_supply | ss_hot_high_supply | ff_cold_slow_passives | Status |
 |---|---|---|---|---|---|---|---|
-| zt_100mhz | >= 50 | dBohm | 56.04 | 57.04 | 57.82 | 59.15 | met |
-| bw_3db | >= 7 | GHz | 9.619 | 10.83 | 9.091 | 10.31 | met |
-| peaking_full | <= 2 | dB | 0.277 | 0.3822 | 0.586 | 0.4229 | met |
-| peaking_reduced | <= 2 | dB | 1.458 | 1.394 | 1.84 | 1.373 | met |
-| noise_avg | <= 20 | pA/rtHz | 11.06 | 12.21 | 12.32 | 9.774 | met |
-| offset | <= 10 | mV | 0.01629 | 0.0316 | 0.04613 | 0.01208 | met |
-| startup | <= 20 | us | 0.696 | 0 | 1.754 | 2.704 | met |
-| vce_max | <= 1.5 | V | 1.691 | 1.607 | 1.868 | 1.836 | failed (pending) |
+| zt_100mhz | >= 50 | dBohm | 56.04 | 57.04 | 57.82 | 59.15 | met on the schematic |
+| bw_3db | >= 7 | GHz | 9.619 | 10.83 | 9.091 | 10.31 | met on the schematic |
+| peaking_full | <= 2 | dB | 0.277 | 0.3822 | 0.586 | 0.4229 | met on the schematic |
+| peaking_reduced | <= 2 | dB | 1.458 | 1.394 | 1.84 | 1.373 | met on the schematic |
+| noise_avg | <= 20 | pA/rtHz | 11.06 | 12.21 | 12.32 | 9.774 | met on the schematic |
+| offset | <= 10 | mV | 0.01629 | 0.0316 | 0.04613 | 0.01208 | met on the schematic |
+| startup | <= 20 | us | 0.696 | 0 | 1.754 | 2.704 | met on the schematic |
+| vce_max | <= 1.5 | V | 1.691 | 1.607 | 1.868 | 1.836 | missed on the schematic |
 
-The verdict of the run was SIGNOFF OPEN. Not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals, faults. Open: spec.
-
-Rows that are not met, with the text of the verdict:
-
-- vce_max: 1.8682 V (at most 1.5) at ss_hot_high_supply; 4 values from 1.6075 to 1.8682, 4 outside
+Open rows stand in `signoff/pending`.
 
 ## Origin
 
 Written by `tools/crossings_table.py` after `make crossings` (`signoff run signoff/crossings.toml`),
-from `build/signoff/crossings/report.json` and `spec/values.csv`. Commit cf89814, run of
-2026-12-22 22:12 UTC.
+from signoff's `spec/values.csv` and `spec/table.md`. Commit e1679f1, run of
+2026-12-22 22:28 UTC.

@@ -54,6 +54,10 @@ Each entry names the run that showed it (a scratch ngspice run of the cells at t
      built. The clamp's exponential needs about 0.13 V from its onset to the step's current, and
      the room between the settled signal (about ±0.15 V with offset) and the step's limit (about
      0.35 V) is not enough for that with a spread of its threshold over the corners.
+     On the way, the operating point at ss_cold failed ('timestep too small', NaN in Q1's
+     self-heating node) with both clamps in place and their first divider, although each clamp
+     alone converged. It converged with ngspice's rshunt option, and without it once the divider
+     had its final values, and the review found no second state, so it was numerical.
    The row stays open at 2.24 V (ss_cold, Q1 in the falling step). The parts of the change that
    had no finding are built: the output followers on a shared collector and the pair's common
    load (items 9 and 11), which leave the DC and signal cases at 1.37 V or below at the three
@@ -87,7 +91,9 @@ Each entry names the run that showed it (a scratch ngspice run of the cells at t
 9. **Output follower over 1.5 V at 2.625 V.** The crossings run (``make crossings``) found QON at
    1.60 V (ff_cold_slow_passives) with a 500 uApp signal at full gain. The 100 ohm load takes up to
    1.8 mA from one follower, and each follower's own collector resistor turned that into a rise of
-   its collector while its emitter fell. Fix: both followers share one collector resistor (97 ohm,
+   its collector while its emitter fell. Lowering op and on with larger collector resistors, as
+   first tried on a scratch copy, made it worse at ff_hot (1.86 V in the step), because the
+   follower current and vcc both spread over the corners. Fix: both followers share one collector resistor (97 ohm,
    with a 0.6 pF cap_cmim), whose current the load does not change, and HBT sinks on vtrk set
    their current. The shared drop equals the pair's load drop, so each follower's Vce is its Vbe
    (0.83 to 0.90 V at rest). The pair's loads now hang from a common 27 ohm resistor, which lowers
