@@ -379,15 +379,17 @@ def best_delay(t, v, ui, symbols, search, invert=False, skip=0, step=None):
 def phase_margin(f, T):
     """(pm_deg, fc) of a loop gain T(f) (return ratio, closed loop 1/(1+T)).
 
-    fc: first frequency where |T| falls through 1 (log-log interpolation).
-    pm = 180 + phase(T(fc)), with the phase unwrapped from the lowest
-    frequency and referred there by the loop's sign.  The slope of |T| at
-    the lowest frequencies gives the number n of integrators, so that
-    T ~ K/(jw)^n there; K > 0 is negative feedback and starts at -90n deg,
-    K < 0 is positive feedback and starts at -180 - 90n deg, so a reversed
-    loop gives a margin at or below 0.  The result lies in (-180, 180]; a
-    loop whose phase at crossover lies outside that window (more than 360
-    deg of lag) gets no figure.
+    A crossover is a frequency where |T| passes through 1, falling or rising
+    (log-log interpolation); a loop whose |T| comes back above 1 has several.
+    pm = 180 + phase(T(fc)) at each, with the phase unwrapped from the lowest
+    frequency and referred there by the loop's sign, and the worst (smallest)
+    of them is returned with its frequency.  The slope of |T| at the lowest
+    frequencies gives the number n of integrators, so that T ~ K/(jw)^n
+    there; K > 0 is negative feedback and starts at -90n deg, K < 0 is
+    positive feedback and starts at -180 - 90n deg, so a reversed loop gives
+    a margin at or below 0.  The result lies in (-180, 180]; a crossover
+    whose phase lies outside that window (more than 360 deg of lag), or |T|
+    still at or above 1 at the top of the sweep, gives no figure.
     """
     f = _vec(f, "f")
     T = _vec(T, "T", f.size, cplx=True)
@@ -397,13 +399,12 @@ def phase_margin(f, T):
     mag = np.abs(T)
     if mag[0] < 1:
         raise ValueError("|T| < 1 at the lowest frequency: no crossover")
-    below = np.nonzero(mag < 1)[0]
-    if below.size == 0:
+    if not np.any(mag < 1):
         raise ValueError("|T| never falls below 1")
-    k = int(below[0]) - 1
+    if mag[-1] >= 1:
+        raise ValueError("|T| is at or above 1 at the top of the sweep: a crossover lies beyond it")
     lf = np.log(f)
     lm = np.log(np.maximum(mag, 1e-300))
-    x = lf[k] - lm[k] * (lf[k + 1] - lf[k]) / (lm[k + 1] - lm[k])
 
     # low-frequency reference: integrators from the slope, sign from K
     n = int(round(-(lm[1] - lm[0]) / (lf[1] - lf[0])))
@@ -413,12 +414,16 @@ def phase_margin(f, T):
         k_deg -= 360.0
     ph += (k_deg - 90.0 * n) - ph[0]
 
-    w = (x - lf[k]) / (lf[k + 1] - lf[k])
-    pm = 180.0 + ph[k] + w * (ph[k + 1] - ph[k])
-    if not -180.0 < pm <= 180.0:
-        raise ValueError(f"phase at crossover gives {pm:.1f} deg, outside (-180, 180]: "
-                         "no margin to state")
-    return float(pm), float(math.exp(x))
+    found = []
+    for k in np.nonzero((mag[:-1] >= 1) != (mag[1:] >= 1))[0]:
+        x = lf[k] - lm[k] * (lf[k + 1] - lf[k]) / (lm[k + 1] - lm[k])
+        w = (x - lf[k]) / (lf[k + 1] - lf[k])
+        pm = 180.0 + ph[k] + w * (ph[k + 1] - ph[k])
+        if not -180.0 < pm <= 180.0:
+            raise ValueError(f"phase at the crossover near {math.exp(x):.4g} Hz gives {pm:.1f} deg, "
+                             "outside (-180, 180]: no margin to state")
+        found.append((float(pm), float(math.exp(x))))
+    return min(found)
 
 
 def loop_gain_middlebrook(f, tv, ti):
@@ -479,6 +484,65 @@ def irn_avg(f, onoise_v_rthz, zt_ohm, f1=0.1e9, f2=7e9):
         raise ValueError("zt_ohm must be positive")
     p = integrate_psd(f, onoise ** 2, f1, f2)
     return math.sqrt(p) / (zt_ohm * math.sqrt(f2 - f1))
+
+
+def noise_contributors(text, tol=0.01):
+    """(total, {device: rms}) from ngspice's noise2 plot printed with 'print all'.
+
+    Only the onoise_total lines count (integrated output noise, V rms).  An
+    entry whose name extends another's by '_...' is one source of that
+    device (its shot, thermal or flicker part) and is not counted again.
+    Devices are grouped by their instance path, the name without its last
+    element (q.xdut.x1.xq1.qnpn13g2 and r.xdut.x1.xq1.rsub are both
+    xdut.x1.xq1); a top-level element keeps its own name.  The devices must add in quadrature to the total within
+    tol, or the print was not read whole.
+    """
+    vals, total = {}, None
+    for line in text.splitlines():
+        if not line.startswith("onoise_total"):
+            continue
+        name, sep, num = line.rpartition("=")
+        name = name.strip()
+        try:
+            v = float(num)
+        except ValueError:
+            raise ValueError(f"unreadable noise line: {line!r}") from None
+        if not sep or not math.isfinite(v) or v < 0:
+            raise ValueError(f"unreadable noise line: {line!r}")
+        if name == "onoise_total":
+            total = v
+        elif name.startswith("onoise_total_"):
+            vals[name[len("onoise_total_"):]] = v
+        else:
+            raise ValueError(f"unreadable noise line: {line!r}")
+    if total is None or total <= 0:
+        raise ValueError("no onoise_total in the noise summary")
+    if not vals:
+        raise ValueError("no device lines in the noise summary")
+    names = sorted(vals)
+    devices = {}
+    for name in names:
+        if any(name.startswith(other + "_") for other in names if other != name):
+            continue
+        kind, _, path = name.partition(".")
+        if not path:
+            group = name                     # an element at the top level (rload)
+        elif len(kind) == 1:
+            group = path.rpartition(".")[0] or path
+        else:
+            raise ValueError(f"unreadable device name in the noise summary: {name!r}")
+        devices[group] = math.hypot(devices.get(group, 0.0), vals[name])
+    summed = math.sqrt(sum(v * v for v in devices.values()))
+    if abs(summed - total) > tol * total:
+        raise ValueError(f"devices add to {summed:.4g} V against a total of {total:.4g} V")
+    return total, devices
+
+
+def largest(values, n):
+    """The n largest (name, value) pairs of a dict, largest first, equal values by name."""
+    if n < 1:
+        raise ValueError("n must be at least 1")
+    return sorted(values.items(), key=lambda item: (-item[1], item[0]))[:n]
 
 
 # AC

@@ -29,14 +29,15 @@ class Params:
     h3: float
     follower_poles: list
     zo3: float
-    # Q1's base: rb in series with g_pi || C_pi; the rest of the input node: g_sh, and C_sh
-    # through its wiring's r_sh
+    # Q1's base: rb in series with g_pi || C_pi; the rest of the input node: g_sh and C_sh, and
+    # the snubber's C_sn through R_sn
     rb: float
     g_pi: float
     c_pi: float
     g_sh: float
     c_sh: float
-    r_sh: float
+    c_sn: float
+    r_sn: float
     # feedback: Rf with its parasitics (zeros and poles), Mg + Rs across it
     rf: float
     fb_zeros: list
@@ -49,19 +50,32 @@ class Params:
     go: float
     out_poles: list
     out_zeros: list
-    # Q1's bias for shot noise, the pair's input noise density (V/rtHz) on a grid
+    # noise: Q1's bias and intrinsic base admittance for its shot noise, and its own resistances
+    # and Re1 as resistances at its base; densities on the grid noise_f of the rest of the
+    # amplifier (V/rtHz at Q1's base), the offset loop and the rest of the input node (A/rtHz
+    # into it); the pair's input noise (V/rtHz) on its own grid
     ic1: float
     ib1: float
     gm1: float
+    gpi1: float
+    cbe1: float
+    rn1: float
+    re1: float
+    noise_f: list
+    load_noise: list
+    sink_noise: list
+    node_noise: list
     pair_noise_f: list
     pair_noise: list
     # static transfers
     stage_lin: list        # linear prediction of col's deviation (V), full gain
     stage_full: list       # col's deviation at full gain (V)
-    pair_k: float          # 2 RL I0
-    pair_vr: float         # Rd I0
+    pair_k: float          # RL I_T
+    pair_vr: float         # Re I_T
     pair_vt: float         # n kT/q of the pair
-    pair_sat: float        # QA saturates: largest op - on
+    pair_sat: float        # QA saturates: the level of op - on's knee,
+    pair_sharp: float      # its sharpness
+    pair_slope: float      # and the slope left past it, relative
     out_gain: float        # followers' static gain
     out_lim: float         # followers' output limit (V, differential)
     out_sharp: float
@@ -92,11 +106,25 @@ class Params:
             if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in vals):
                 raise ValueError(f"parameter {f.name} is not a finite number")
         for name in ("a0", "rf", "rb", "c_pi", "gp", "go", "ic1", "gm1", "r_gc_ceiling", "det_thr",
-                     "pair_k", "pair_vt", "out_gain", "out_lim", "out_sharp"):
+                     "pair_k", "pair_vt", "pair_sat", "pair_sharp", "out_gain", "out_lim", "out_sharp"):
             if not getattr(self, name) > 0:
                 raise ValueError(f"parameter {name} must be positive")
+        for name in ("c_sh", "c_sn", "r_sn", "gpi1", "cbe1", "rn1", "re1"):
+            if getattr(self, name) < 0:
+                raise ValueError(f"parameter {name} must not be negative")
+        if not 0 <= self.pair_slope <= 1:
+            raise ValueError("parameter pair_slope must lie between 0 and 1")
         if len(self.stage_lin) != len(self.stage_full):
             raise ValueError("a static transfer table has unequal columns")
+        for grid, names in (("noise_f", ("load_noise", "sink_noise", "node_noise")),
+                            ("pair_noise_f", ("pair_noise",))):
+            f = np.asarray(getattr(self, grid))
+            if f.size < 2 or np.any(f <= 0) or np.any(np.diff(f) <= 0):
+                raise ValueError(f"parameter {grid} must be increasing positive frequencies")
+            for name in names:
+                d = np.asarray(getattr(self, name))
+                if d.size != f.size or np.any(d <= 0):
+                    raise ValueError(f"parameter {name} must be a positive density on {grid}")
 
     @property
     def vt(self):
@@ -194,8 +222,10 @@ def q1_input(f, p):
 
 
 def input_shunt(f, p):
+    """The input node's own admittance: a conductance and capacitance, and the snubber's series
+    R-C branch."""
     s = _s(f)
-    return p.g_sh + s * p.c_sh / (1 + s * p.c_sh * p.r_sh)
+    return p.g_sh + s * p.c_sh + s * p.c_sn / (1 + s * p.c_sn * p.r_sn)
 
 
 def feedback(f, p, r_gc=math.inf):
@@ -248,8 +278,10 @@ def stage_static(v_lin, p):
 
 
 def pair_static(vd, p):
-    """op - on of the degenerated pair: vd = 2 Vt atanh(x) + Rd I0 x, out = -K x, then QA's
-    saturation. x by bisection (monotonic in vd)."""
+    """op - on of the pair on one tail I_T with Re in each emitter: vd = 2 Vt atanh(x) + Re I_T x
+    and out = RL I_T x, x by bisection (monotonic in vd). As col rises QA saturates, which bends
+    the positive side at pair_sat to a fraction r = pair_slope of its slope:
+    r out + (1 - r) out / (1 + (out / pair_sat)^n)^(1/n), n = pair_sharp."""
     vd = np.asarray(vd, dtype=float)
     lo, hi = np.full(vd.shape, -1.0), np.full(vd.shape, 1.0)
     for _ in range(60):
@@ -258,7 +290,10 @@ def pair_static(vd, p):
         up = g < vd
         lo, hi = np.where(up, x, lo), np.where(up, hi, x)
     out = p.pair_k * 0.5 * (lo + hi)
-    return np.minimum(out, p.pair_sat)
+    # the knee in log form, so that a sharp knee does not overflow
+    ratio = np.log(np.maximum(out, 1e-300) / p.pair_sat)
+    bent = out * np.exp(-np.logaddexp(0.0, p.pair_sharp * ratio) / p.pair_sharp)
+    return np.where(out > 0, p.pair_slope * out + (1 - p.pair_slope) * bent, out)
 
 
 def followers_static(v, p):
@@ -329,13 +364,27 @@ def sine(amplitude_pp, f0, ncycles=4, npc=256):
 
 
 # noise
+def density(f, grid_f, grid):
+    """A measured noise density at f, interpolated in log-log and held flat beyond its grid."""
+    return np.exp(np.interp(np.log(f), np.log(grid_f), np.log(grid)))
+
+
 def noise_sources(f, p, r_gc=math.inf):
     """Output noise densities (V^2/Hz) of each source, by name.
 
     The front end loads the input node with y_src (its port 1 open). A current into the input
-    node reaches col as A / (y_src + Y_in). A voltage e in series with Q1's base gives
-    v_in = -e (Y_q1 - Yf H3 A / (1 + zo3 Yf)) / (y_src + Y_in), and col = A (v_in + e).
-    The photodiode's series resistances act as a photocurrent of e s Cj."""
+    node reaches col as A / (y_src + Y_in). A voltage e at Q1's base that draws no base current
+    (a collector-side current referred through A) gives v_in = e Yf H3 A / (1 + zo3 Yf) /
+    (y_src + Y_in) and col = A (v_in + e); a voltage in series with the base also drives
+    e Y_q1 into the base, which acts as a current of -e Y_q1 into the input node.
+
+    Q1's base shot noise flows in behind rb, so it is also a series voltage of i rb. Its collector
+    shot noise i is a series voltage i / gm1 together with the intrinsic base current that it
+    takes, i (gpi1 + s cbe1) / gm1 into the input node. The feedback network's own noise current
+    reaches the input node divided by 1 + zo3 Yf, because fb is driven through zo3. The
+    photodiode's series resistances act as a photocurrent of e s Cj. The rest of the amplifier
+    (collector load, cascode and bias) is measured as a voltage at Q1's base, and the offset loop
+    and the rest of the input node (snubber, follower) as currents into it, with the loop broken."""
     s = _s(f)
     four_kt = 4 * K_B * (p.temp_c + 273.15)
     zt, _ = transimpedance(f, p, r_gc)
@@ -347,15 +396,20 @@ def noise_sources(f, p, r_gc=math.inf):
     y_node = y_src + 1 / z_in
     post = pair(f, p) * output_followers(f, p)
     z_node = a / y_node * post
-    z_e = a * (1 - (q1_input(f, p) - yf * follower(f, p) * a / (1 + p.zo3 * yf)) / y_node) * post
-    e_pair = np.exp(np.interp(np.log(f), np.log(p.pair_noise_f), np.log(p.pair_noise)))
+    z_c = a * (1 + yf * follower(f, p) * a / (1 + p.zo3 * yf) / y_node) * post
+    z_e = z_c - q1_input(f, p) * z_node
+    y_pi1 = p.gpi1 + s * p.cbe1
     return {
-        "feedback": four_kt * np.real(yf) * np.abs(z_node) ** 2,
-        "q1_base_shot": 2 * Q_E * p.ib1 * np.abs(z_node) ** 2,
-        "q1_collector_shot": 2 * Q_E * p.ic1 / p.gm1 ** 2 * np.abs(z_e) ** 2,
-        "q1_rb": four_kt * p.rb * np.abs(z_e) ** 2,
+        "feedback": four_kt * np.real(yf) * np.abs(z_node / (1 + p.zo3 * yf)) ** 2,
+        "q1_base_shot": 2 * Q_E * p.ib1 * np.abs(z_node + p.rb * z_e) ** 2,
+        "q1_collector_shot": 2 * Q_E * p.ic1 / p.gm1 ** 2 * np.abs(z_e + y_pi1 * z_node) ** 2,
+        "q1_resistances": four_kt * p.rn1 * np.abs(z_e) ** 2,
+        "re1": four_kt * p.re1 * np.abs(z_e) ** 2,
+        "collector_load": density(f, p.noise_f, p.load_noise) ** 2 * np.abs(z_c) ** 2,
         "photodiode_rs": four_kt * (RS + RLPEAK) * np.abs(s * CJ * zt) ** 2,
-        "post_amplifier": e_pair ** 2 * np.abs(post) ** 2,
+        "offset_loop": density(f, p.noise_f, p.sink_noise) ** 2 * np.abs(z_node) ** 2,
+        "input_node": density(f, p.noise_f, p.node_noise) ** 2 * np.abs(z_node) ** 2,
+        "post_amplifier": density(f, p.pair_noise_f, p.pair_noise) ** 2 * np.abs(post) ** 2,
     }
 
 
@@ -372,6 +426,24 @@ def input_noise_rms(p, f1=0.1e9, f2=7e9, r_gc=math.inf):
     f = np.geomspace(f1, f2, 400)
     d = input_noise(f, p, r_gc) ** 2
     return math.sqrt(float(np.sum(np.diff(f) * (d[1:] + d[:-1]) / 2)))
+
+
+def noise_by_source(p, f1=0.1e9, f2=7e9, r_gc=math.inf, fref=100e6):
+    """Average input-referred noise density of each source (A/rtHz) as the noise bench takes it:
+    the root of its output noise integrated from f1 to f2, over |Zt(fref)| and the root of the
+    bandwidth."""
+    from . import meas
+    if not 0 < f1 < f2:
+        raise ValueError("the band needs 0 < f1 < f2")
+    f = np.linspace(f1, f2, 691)
+    zref = abs(transimpedance(np.array([fref]), p, r_gc)[0][0])
+    return {name: meas.irn_avg(f, np.sqrt(psd), zref, f1, f2)
+            for name, psd in noise_sources(f, p, r_gc).items()}
+
+
+def input_noise_avg(p, f1=0.1e9, f2=7e9, r_gc=math.inf, fref=100e6):
+    """The sources of noise_by_source together."""
+    return math.sqrt(sum(v ** 2 for v in noise_by_source(p, f1, f2, r_gc, fref).values()))
 
 
 # distortion and dynamic range

@@ -1,30 +1,16 @@
 * ac_min: transimpedance, bandwidth and peaking at fully reduced gain
-.include ../spice/core.spice
-.include ../spice/lpeak.spice
-.include ../spice/pd_model.spice
-vcc vcc 0 {vdd}
-Xl pd in lpeak
-Xcore in colref op on vagc vcas ibn vtrk vcc 0 core
-Xref colref vcas ibn vtrk vcc 0 tia_ref
-Xout op on outp outn vtrk vcc 0 pa_out
-Xagc dp dn vagc ibn vref vmax vcc 0 agc
-Xdcoc outp outn in ibn vcc 0 dcoc
-Xbias ibn vcas vref vmax vcc 0 bias
-* the detector's inputs are taken off the outputs and overdriven by 0.4 V, so vagc rails at vmax
-Edp dp ovp outp 0 1
-Vov ovp 0 0.4
-Edn dn 0 outn 0 1
-Xpd pd j 0 pd_model
+.include fixture.spice
+* a bench current into the detector's hold node raises it above the replica, so the gain-control
+* amplifier rails vagc at vmax with the detector still loading the outputs
+Ihold 0 xdut.xagc.h dc 3u
 Iph 0 j dc 0 ac 1
-Rload outp outn 100
-Cloadp outp 0 100f
-Cloadn outn 0 100f
-.save v(outp) v(outn) v(vagc) v(vmax)
+.save v(outp) v(outn) v(xdut.vagc) v(xdut.vmax) v(xdut.xagc.h) v(xdut.xagc.r)
 .control
 op
-let va = v(vagc)
-let vm = v(vmax)
-echo "ac_min: vagc = $&va V, vmax = $&vm V"
+let va = v(xdut.vagc)
+let vm = v(xdut.vmax)
+let hr = v(xdut.xagc.h) - v(xdut.xagc.r)
+echo "ac_min: vagc = $&va V, vmax = $&vm V, h - r = $&hr V"
 ac dec 100 1e7 4e10
 let zt = abs(v(outp)-v(outn))
 wrdata ac_min_zt.txt zt

@@ -222,17 +222,21 @@ def replace_subckt(text, name, new_body_fn):
     return "\n".join(out)
 
 
-def top_text(detector_overdrive=None):
-    """The top level autia13 as assembled in spice/autia13.spice; with detector_overdrive (V) the
-    AGC loop is opened at the detector's inputs, which see outp + overdrive and outn."""
+def top_text(hold_current=None):
+    """The top level autia13 as assembled in spice/autia13.spice; with hold_current (A) a bench
+    current flows into the detector's hold node, which rails the gain control at its ceiling
+    while the detector stays on the outputs."""
     t = expand(ROOT / "spice" / "autia13.spice")
-    if detector_overdrive is not None:
-        t = re.sub(r"^(Xagc\s+)outp\s+outn\s", r"\1dp dn ", t, flags=re.M | re.I)
-        t = t.replace(".ends autia13", f"Edp dp ovp outp 0 1\nVov ovp 0 {detector_overdrive}\n"
-                      "Edn dn 0 outn 0 1\n.ends autia13")
-        if "dp dn" not in t:
-            raise SystemExit("could not open the AGC loop at the detector")
+    if hold_current is not None:
+        if not re.search(r"^Xagc\s", t, re.M | re.I):
+            raise SystemExit("no gain-control instance Xagc in the top level")
+        t = t.replace(".ends autia13", f"Ihold 0 xagc.h dc {hold_current}\n.ends autia13")
     return t
+
+
+# the most reduction the gain control can command: 3 uA into the hold node puts h 0.3 to 1 V above
+# the replica, so the amplifier rails at vmax
+HOLD_CURRENT = 3e-6
 
 
 def move_pin(lines, dev, pin, node, newnode, extra=()):

@@ -34,11 +34,15 @@ def echo(name, expr):
 def operating_point(tag, top):
     q = f"@q.{TIA}.xq1.qnpn13g2"
     body = ("op\n" + echo("q1_ic", f"{q}[ic]") + echo("q1_ib", f"{q}[ib]") + echo("q1_gm", f"{q}[gm]")
-            + echo("q1_rbx", f"1/{q}[gx]") + echo("vagc", "v(xdut.vagc)") + echo("vmax", "v(xdut.vmax)")
+            + echo("q1_rbx", f"1/{q}[gx]") + echo("q1_gpi", f"{q}[gpi]") + echo("q1_cbe", f"{q}[cbe]")
+            + echo("re1", f"v({TIA}.e1)/(-{q}[ie])")
+            + echo("vagc", "v(xdut.vagc)") + echo("vmax", "v(xdut.vmax)")
             + echo("det_thr", "v(xdut.xagc.b)-(v(outp)+v(outn))/2") + echo("vin", "v(xdut.in)")
             + echo("bs", "v(xdut.xdcoc.bs)") + echo("pair_load", f"v({VCORE}.xpair.vl)-v(xdut.op)"))
     log = lib.run(f"{tag}_op", deck(f"model: operating point at rest, {tag}", lib.netlist_text(), top, body))
-    return {k: lib.value(log, k) for k in ("q1_ic", "q1_ib", "q1_gm", "q1_rbx", "vagc", "vmax", "det_thr", "vin", "bs", "pair_load")}
+    names = ("q1_ic", "q1_ib", "q1_gm", "q1_rbx", "q1_gpi", "q1_cbe", "re1", "vagc", "vmax", "det_thr", "vin",
+             "bs", "pair_load")
+    return {k: lib.value(log, k) for k in names}
 
 
 def sink_drive():
@@ -53,18 +57,21 @@ def sink_drive():
 
 
 # stage, pair and followers, AC
-def stage_ac(tag, top, op):
-    # Q1's base moves to a node of its own; the base, the input node and the inductor's inner end
-    # are held by sources at the operating point, so the loop is broken and every device keeps its
-    # bias. Driving the base gives the gains, driving the input node the node's own admittance.
-    """Loop broken at Q1's base: the base and the input node are each held at the input's
-    operating point by a source, and the offset loop's sink drive at its own, so that the rest
-    of the circuit keeps its operating point. Returns the responses of both runs on one grid."""
+def broken(top, op, extra=()):
+    """(netlist, top) with the loop broken at Q1's base: the base and the input node are each held
+    at the input's operating point by a source, and the offset loop's sink drive at its own, so
+    that the rest of the circuit keeps its operating point. extra: more lines in tia."""
     vin = f"{op['vin']:.10g}"
-    brk = [f"Vdq inq gnd dc {vin} ac {{ac_q}}", f"Vgi in gnd dc {vin} ac {{ac_in}}"]
+    brk = [f"Vdq inq gnd dc {vin} ac {{ac_q}}", f"Vgi in gnd dc {vin} ac {{ac_in}}", *extra]
     net = lib.replace_subckt(lib.netlist_text(), "tia", lambda b: lib.move_pin(b, "XQ1", 1, "in", "inq", brk))
     net = lib.replace_subckt(net, "dcoc", lambda b: b + [f"Vhb bs gnd dc {op['bs']:.10g}"])
-    top = sub(top, "Xl pd in lpeak", f"Xl pd inl lpeak\nVbl inl 0 dc {vin}")
+    return net, sub(top, "Xl pd in lpeak", f"Xl pd inl lpeak\nVbl inl 0 dc {vin}")
+
+
+def stage_ac(tag, top, op):
+    """Driving the base gives the gains, driving the input node the node's own admittance.
+    Returns the responses of both runs on one grid."""
+    net, top = broken(top, op)
     probes = (f"v({VCORE}.col) v({VCORE}.fb) v(xdut.in) v({TIA}.inq) v(xdut.op) v(xdut.on) "
               f"v(outp) v(outn) v(xdut.colref) i(v.{TIA}.vdq) i(v.{TIA}.vgi)")
     out = {}
@@ -111,6 +118,107 @@ def transfer(tag, vagc, bs, span):
     return joined(f"{tag}_stage"), joined(f"{tag}_pair")
 
 
+# stage noise by device
+def read_raw(path):
+    """(frequency, {vector: values}) of an ngspice ASCII raw file of one real plot."""
+    lines = path.read_text().splitlines()
+    try:
+        start, stop = lines.index("Variables:") + 1, lines.index("Values:")
+        head = dict(line.split(": ", 1) for line in lines[:start] if ": " in line)
+        nvar, npts = int(head["No. Variables"]), int(head["No. Points"])
+        names = [line.split("\t")[2] for line in lines[start:stop]]
+        values = np.array([float(line.split()[-1]) for line in lines[stop + 1:] if line.strip()])
+    except (ValueError, KeyError, IndexError) as err:
+        raise SystemExit(f"{path.name}: not an ASCII raw file ({err})")
+    if (head.get("Flags") != "real" or names[:1] != ["frequency"] or len(names) != nvar
+            or values.size != nvar * npts or not np.all(np.isfinite(values))):
+        raise SystemExit(f"{path.name}: {len(names)} names and {values.size} values for {nvar} by {npts}")
+    table = values.reshape(npts, nvar)
+    vectors = {n: table[:, k] for k, n in enumerate(names)}
+    return vectors["frequency"], vectors
+
+
+def by_device(vectors):
+    """Output noise density of each device (V/rtHz), its sources added in quadrature. A device is
+    the instance path of its entries (onoise_q.xdut.x1.xq1.qnpn13g2 and onoise_r.xdut.x1.xq1.rsub
+    are both xdut.x1.xq1); an entry that extends another's name by '_...' is one of its sources."""
+    names = sorted(n[len("onoise_"):] for n in vectors if n.startswith("onoise_") and n != "onoise_spectrum")
+    devices = {}
+    for name in names:
+        if any(name.startswith(other + "_") for other in names if other != name):
+            continue
+        path = name.partition(".")[2]
+        group = path.rpartition(".")[0] if path else name
+        devices[group] = np.hypot(devices.get(group, 0.0), vectors["onoise_" + name])
+    if not devices or "onoise_spectrum" not in vectors:
+        raise SystemExit("no noise entries by device")
+    total = np.sqrt(sum(v ** 2 for v in devices.values()))
+    if np.max(np.abs(total / vectors["onoise_spectrum"] - 1)) > 0.01:
+        raise SystemExit("the devices' noise does not add up to the total")
+    return devices
+
+
+def pick(devices, names):
+    missing = [n for n in names if n not in devices]
+    if missing:
+        raise SystemExit(f"no noise entries for {missing}")
+    return [devices.pop(n) for n in names]
+
+
+def tia_resistors(*nets):
+    """Instance paths of tia's resistors that join each pair of nets. They are found by their nets,
+    because the extracted tia numbers its devices."""
+    kinds = ("rppd", "rhigh", "rsil")
+    resistors = [tok for tok in lib.subckts(lib.netlist_text())["tia"][1]
+                 if tok[0][0] in "xX" and [t for t in tok if "=" not in t][-1].lower() in kinds]
+    found = []
+    for pair in nets:
+        hit = [f"{TIA}.{tok[0].lower()}" for tok in resistors if {t.lower() for t in tok[1:3]} == set(pair)]
+        if len(hit) != 1:
+            raise SystemExit(f"tia: {len(hit)} resistors between {' and '.join(pair)}")
+        found += hit
+    return found
+
+
+def stage_noise(op, temp):
+    """The stage's noise by device with the loop broken as in stage_ac. From col, referred to Q1's
+    base through A: Q1 itself, Re1 and every other device there (the collector load). Into the held
+    input node, with col also held so that only what enters the node directly counts: the offset
+    loop, the feedback resistor (which the model takes as 4kT Re(Yf)) and every other device."""
+    runs = {"base": ([], f"v({VCORE}.col) v.{TIA}.vdq", "ac_q=1 ac_in=0"),
+            "node": (["Hns ns gnd Vgi 1", "Cch col gnd 1"], f"v({TIA}.ns) v.{TIA}.vgi", "ac_q=0 ac_in=1")}
+    spectra = {}
+    for run, (extra, ports, drive) in runs.items():
+        net, top = broken(TOP, op, extra)
+        body = (f"op\nnoise {ports} dec 20 1e8 1e10 1\nsetplot noise1\n"
+                f"set filetype=ascii\nwrite noise_{run}.raw\n")
+        lib.run(f"noise_{run}", deck(f"model: stage noise, {run}", f".param {drive}\n{net}", top, body))
+        spectra[run] = read_raw(lib.rundir() / f"noise_{run}.raw")
+
+    f, v = spectra["base"]
+    gain = v["onoise_spectrum"] / v["inoise_spectrum"]
+    base = {k: d / gain for k, d in by_device(v).items()}
+    q1, _ = pick(base, [f"{TIA}.xq1", *tia_resistors(("e1", "gnd"))])
+    load = np.sqrt(sum(d ** 2 for d in base.values()))
+    # Q1's own resistances: what remains of its noise at the base after its collector shot noise
+    resist = (q1 ** 2 - 2 * model.Q_E * op["q1_ic"] / op["q1_gm"] ** 2) / (4 * model.K_B * (temp + 273.15))
+    if np.any(resist <= 0):
+        raise SystemExit("Q1's noise at its base is below its collector shot noise")
+
+    fn, v = spectra["node"]
+    if not np.allclose(fn, f):
+        raise SystemExit("the two noise runs have different grids")
+    node = by_device(v)
+    pick(node, tia_resistors(("fb", "mid"), ("mid", "in")))
+    sink = [node.pop(k) for k in list(node) if k.startswith("xdut.xdcoc.")]
+    if not sink:
+        raise SystemExit("no offset-loop devices in the input node's noise")
+    return {"noise_f": [float(x) for x in f], "rn1": float(np.median(resist)),
+            "load_noise": [float(x) for x in load],
+            "sink_noise": [float(x) for x in np.sqrt(sum(d ** 2 for d in sink))],
+            "node_noise": [float(x) for x in np.sqrt(sum(d ** 2 for d in node.values()))]}
+
+
 # post-amplifier noise
 def pair_noise():
     asm = sub(lib.ASSEMBLIES, "Xpair col colref",
@@ -137,6 +245,24 @@ def transistors_ac():
     return d[:, 0], d[:, 1] + 1j * d[:, 2]
 
 
+def transistors_noise(z100):
+    """The whole circuit's average input-referred noise at full gain as the noise bench takes it,
+    and its devices' integrated output noise (0.1 to 7 GHz, V rms). The summary run must be the
+    first noise analysis, because a second one prints totals only."""
+    body = (f"op\n{echo('vagc_now', 'v(xdut.vagc)')}"
+            "noise v(outp,outn) Iph lin 691 1e8 7e9 1\nsetplot noise2\nprint all > whole_noise_dev.txt\n"
+            "noise v(outp,outn) Iph dec 100 1e8 7.5e9\nsetplot noise3\n"
+            "wrdata whole_noise.txt onoise_spectrum\n")
+    log = lib.run("whole_noise", deck("model: whole circuit .noise at full gain", lib.netlist_text(), TOP,
+                                      body, "Iph 0 j dc 0 ac 1"))
+    if lib.value(log, "vagc_now") > 0.4:
+        raise SystemExit("model: vagc is not at its low rail at no signal: not full gain")
+    on = lib.data("whole_noise.txt")
+    irn = lib.meas.irn_avg(on[:, 0], on[:, 1], z100, 0.1e9, 7e9)
+    _, devices = lib.meas.noise_contributors((lib.rundir() / "whole_noise_dev.txt").read_text())
+    return irn, devices
+
+
 # the model's parameters
 def fit_input(f, y):
     """rb, g_pi, C_pi of Q1's base admittance 1 / (rb + 1 / (g_pi + s C_pi))."""
@@ -149,13 +275,15 @@ def fit_input(f, y):
 
 
 def fit_shunt(f, y):
-    """g_sh, C_sh, r_sh of the input node's own admittance g_sh + s C_sh / (1 + s C_sh r_sh)."""
+    """g_sh, C_sh, C_sn, R_sn of the input node's own admittance
+    g_sh + s C_sh + s C_sn / (1 + s C_sn R_sn)."""
     def res(x):
-        g, c, r = np.exp(x)
+        g, c, cs, r = np.exp(x)
         s = 2j * np.pi * f
-        e = (g + s * c / (1 + s * c * r) - y) / np.abs(y)
+        e = (g + s * c + s * cs / (1 + s * cs * r) - y) / np.abs(y)
         return np.concatenate((e.real, e.imag))
-    x0 = np.log([np.real(y[0]), np.imag(y[0]) / (2 * np.pi * f[0]), 50.0])
+    c0 = np.imag(y[0]) / (2 * np.pi * f[0])
+    x0 = np.log([np.real(y[0]), c0 / 2, c0 / 2, 50.0])
     return [float(v) for v in np.exp(least_squares(res, x0, method="lm").x)]
 
 
@@ -168,7 +296,7 @@ def static_table(i, col):
     return [float(x) for x in lin[k]], [float(x) for x in (col - c0)[k]]
 
 
-def build(opf, full, ceil, sf, pf, pn, temp):
+def build(opf, full, ceil, sf, pf, pn, sn, temp):
     f = full["f"]
     band = f <= 30e9
     b, n = full["base"], full["node"]
@@ -180,8 +308,9 @@ def build(opf, full, ceil, sf, pf, pn, temp):
     y_q = -b["idq"] / b["inq"]
     y_sh = -n["igi"] / n["in"] - yf * (1 - k_fb)
     rf = float(1 / np.real(yf[0]))
-    _, fb_z, fb_p = model.fit_rational(f, yf * rf, 1, 2, 30e9)
-    g_sh, c_sh, r_sh = fit_shunt(f[band], y_sh[band])
+    # two zeros and two poles: Mg's capacitance through Rs and the bootstrap leaves a dip near 9 GHz
+    _, fb_z, fb_p = model.fit_rational(f, yf * rf, 2, 2, 30e9)
+    g_sh, c_sh, c_sn, r_sn = fit_shunt(f[band], y_sh[band])
     yf_ceil = ceil["base"]["igi"] / ceil["base"]["fb"]
     r_gc = float(1 / (np.real(yf_ceil[0]) - np.real(yf[0])))
     rb, g_pi, c_pi = fit_input(f[band], y_q[band])
@@ -195,24 +324,43 @@ def build(opf, full, ceil, sf, pf, pn, temp):
     pair_p, out_p = fit_post(pf, model.K_B * (temp + 273.15) / model.Q_E, opf["pair_load"])
     return model.Params(
         temp_c=temp, a0=a0, amp_poles=amp_p, amp_zeros=amp_z, h3=h3_k, follower_poles=h3_p, zo3=zo3,
-        rb=rb, g_pi=g_pi, c_pi=c_pi, g_sh=g_sh, c_sh=c_sh, r_sh=r_sh, rf=rf, fb_zeros=fb_z, fb_poles=fb_p,
-        r_gc_ceiling=r_gc,
+        rb=rb, g_pi=g_pi, c_pi=c_pi, g_sh=g_sh, c_sh=c_sh, c_sn=c_sn, r_sn=r_sn,
+        rf=rf, fb_zeros=fb_z, fb_poles=fb_p, r_gc_ceiling=r_gc,
         gp=gp_k, pair_poles=gp_p, pair_zeros=gp_z, go=go_k, out_poles=go_p, out_zeros=go_z,
-        ic1=opf["q1_ic"], ib1=opf["q1_ib"], gm1=opf["q1_gm"],
+        ic1=opf["q1_ic"], ib1=opf["q1_ib"], gm1=opf["q1_gm"], gpi1=opf["q1_gpi"], cbe1=opf["q1_cbe"],
+        re1=opf["re1"], **sn,
         pair_noise_f=[float(x) for x in pn[:, 0]], pair_noise=[float(x) for x in pn[:, 1]],
         stage_lin=lin_f, stage_full=dev_f,
         det_thr=opf["det_thr"], **pair_p, **out_p)
 
 
 def fit_post(pf, vt, load):
-    """The pair's degenerated tanh and the followers' limit from the swept pair input. The
-    tanh's full swing 2 RL I0 is twice the load's drop at rest; Rd I0 follows from the slope."""
+    """The pair's degenerated tanh, QA's saturation and the followers' limit from the swept pair
+    input. The tanh's full swing RL I_T is twice the load's drop at rest, and Re I_T follows from
+    the slope. QA's knee is fitted on the rising side up to its peak, past which a saturated QA
+    folds op - on back."""
     vd, opn, out = pf[:, 1], pf[:, 2], pf[:, 3]
     small = np.abs(vd) < 0.1
     slope = float(np.polyfit(vd[small], opn[small], 1)[0])
     k = 2 * load
-    pair_p = {"pair_k": k, "pair_vr": k / slope - 2 * vt, "pair_vt": vt, "pair_sat": float(opn.max())}
     probe = model.Params.__new__(model.Params)
+    probe.pair_k, probe.pair_vr, probe.pair_vt = k, k / slope - 2 * vt, vt
+    top = int(np.argmax(opn))
+    rising = (vd > 0) & (np.arange(vd.size) <= top)
+    if np.count_nonzero(rising) < 10:
+        raise SystemExit("model: too few points on the pair's rising side")
+
+    def knee(x):
+        probe.pair_sat, probe.pair_sharp = np.exp(x[:2])
+        probe.pair_slope = 1 / (1 + np.exp(-x[2]))
+
+    def res_sat(x):
+        knee(x)
+        return model.pair_static(vd[rising], probe) - opn[rising]
+    knee(least_squares(res_sat, [np.log(opn[top]), np.log(4.0), 0.0]).x)
+    pair_p = {"pair_k": k, "pair_vr": probe.pair_vr, "pair_vt": vt, "pair_sat": float(probe.pair_sat),
+              "pair_sharp": float(probe.pair_sharp), "pair_slope": float(probe.pair_slope)}
+
     g0 = float(np.polyfit(opn[np.abs(opn) < 0.1], out[np.abs(opn) < 0.1], 1)[0])
 
     def res_out(x):
@@ -224,17 +372,19 @@ def fit_post(pf, vt, load):
 
 if __name__ == "__main__":
     opf = operating_point("full", TOP)
-    opc = operating_point("ceil", lib.top_text(0.4))
+    opc = operating_point("ceil", lib.top_text(lib.HOLD_CURRENT))
     if opf["vagc"] > 0.4 or opc["vagc"] < opc["vmax"] - 0.1:
-        raise SystemExit(f"model: vagc {opf['vagc']:.3f} V at rest and {opc['vagc']:.3f} V overdriven: "
+        raise SystemExit(f"model: vagc {opf['vagc']:.3f} V at rest and {opc['vagc']:.3f} V with the hold node driven: "
                          "not full gain and ceiling")
     bs250 = sink_drive()
     full = stage_ac("full", TOP, opf)
-    ceil = stage_ac("ceil", lib.top_text(0.4), opc)
+    ceil = stage_ac("ceil", lib.top_text(lib.HOLD_CURRENT), opc)
     sf, pf = transfer("tfull", opf["vagc"], bs250, 0.6e-3)
     pn = pair_noise()
+    temp = float(lib.env("SIGNOFF_TEMP"))
+    sn = stage_noise(opf, temp)
     fw, zw = transistors_ac()
-    p = build(opf, full, ceil, sf, pf, pn, float(lib.env("SIGNOFF_TEMP")))
+    p = build(opf, full, ceil, sf, pf, pn, sn, temp)
     p.check()
     p.save(lib.rundir() / "model_params.json")
     zm, _ = model.transimpedance(fw, p)
@@ -243,6 +393,19 @@ if __name__ == "__main__":
     print(f"model: transistors {z0:.1f} ohm, {bw_t / 1e9:.3f} GHz, {pk_t:.2f} dB; model {zm0:.1f} ohm, {bw_m / 1e9:.3f} GHz, {pk_m:.2f} dB")
     # both -3 dB points from the 100 MHz transimpedance
     print(f"bw_err_pct = {abs(bw_m - bw_t) / bw_t * 100:.3f}")
+
+    # average input-referred noise, both as the noise bench takes it
+    irn_t, devices = transistors_noise(z0)
+    scale = 1e12 / (z0 * np.sqrt(7e9 - 0.1e9))
+    shown = [f"{name} {v * scale:.2f}" for name, v in lib.meas.largest(devices, len(devices))
+             if v * scale >= 1]
+    print(f"model: transistors' devices over 1 pA/rtHz: {', '.join(shown)}")
+    sources = model.noise_by_source(p)
+    shown = [f"{name} {v * 1e12:.2f}" for name, v in lib.meas.largest(sources, len(sources))]
+    print(f"model: model's sources, pA/rtHz: {', '.join(shown)}")
+    irn_m = model.input_noise_avg(p)
+    print(f"model: average input-referred noise 0.1 to 7 GHz, model {irn_m * 1e12:.3f} pA/rtHz, "
+          f"transistors {irn_t * 1e12:.3f} pA/rtHz, difference {(irn_m - irn_t) / irn_t * 100:+.2f} %")
 
     # dynamic range: rms of the 1 GHz sine whose settled THD is 5 %, over the rms input-referred
     # noise from 0.1 to 7 GHz at full gain

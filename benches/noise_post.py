@@ -17,4 +17,12 @@ z100 = float(np.exp(np.interp(np.log(1e8), np.log(f), np.log(zt[:, 1]))))
 # sqrt of the integrated output noise over Zt(100 MHz) and sqrt(6.9 GHz)
 irn = meas.irn_avg(on[:, 0], on[:, 1], z100, 0.1e9, 7e9)
 print(f"noise: Zt(100 MHz) = {z100:.1f} ohm")
+
+# the five largest devices, input-referred the same way
+with open(os.path.join(d, "noise_dev.txt")) as fh:
+    total, devices = meas.noise_contributors(fh.read())
+scale = 1e12 / (z100 * np.sqrt(7e9 - 0.1e9))
+print(f"noise: by device, {total * scale:.2f} pA/rtHz in all")
+for k, (name, v) in enumerate(meas.largest(devices, 5), 1):
+    print(f"noise: {k}. {name} {v * scale:.2f} pA/rtHz ({100 * (v / total) ** 2:.0f} % of the power)")
 print(f"irn_pa_rthz = {irn * 1e12:.4f}")

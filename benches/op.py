@@ -5,7 +5,7 @@ import lib
 
 PATHS = {"xdut.xcore": "core", "xdut.xcore.xtia": "tia", "xdut.xcore.xpair": "pa_pair", "xdut.xref": "tia_ref",
          "xdut.xout": "pa_out", "xdut.xagc": "agc", "xdut.xdcoc": "dcoc", "xdut.xbias": "bias"}
-TOP = ["in", "colref", "op", "on", "vagc", "vcas", "ibn", "vtrk", "vref", "vmax"]
+TOP = ["in", "colref", "op", "on", "vfc", "vagc", "vcas", "ibn", "vtrk", "vref", "vmax"]
 
 text = lib.netlist_text() + "\n" + lib.ASSEMBLIES + "\n" + lib.expand(lib.ROOT / "spice" / "autia13.spice")
 subs = lib.subckts(text)

@@ -7,7 +7,7 @@ HDR = f".include {lib.env('SIGNOFF_HEADER')}\n{NET}\n{lib.ASSEMBLIES}\n"
 F_SIG = 1e9
 A_LO, A_HI = 0.15, 0.25            # differential peak amplitudes around the threshold
 LADDER = [0.08, 0.35, 0.5, 0.7]    # then below and above it, to the output stage's limit
-SETTLE, STAIR = 0.8e-6, 0.5e-6     # length of the steps
+SETTLE, STAIR = 0.8e-6, 0.8e-6     # length of the steps
 
 
 def fail(msg):
@@ -28,7 +28,7 @@ def columns(name, n):
 
 # zt against a bench-set vagc, loop opened at the core
 top = lib.top_text()
-top_open = top.replace("Xcore in colref op on vagc ", "Xcore in colref op on vagcf ")
+top_open = top.replace("Xcore in colref op on vfc vagc ", "Xcore in colref op on vfc vagcf ")
 if top_open == top:
     fail("could not open the loop at vagc")
 top_open = top_open.replace(".ends autia13", "Vset vagcf 0 dc {vset} ac {yac}\n.ends autia13")

@@ -17,11 +17,20 @@ nodes = sorted({n for _, c, e in devs for n in (c, e) if n != "0"})
 vec = lambda n: "0" if n == "0" else f"v({n})"   # noqa: E731
 save = ".save " + " ".join(f"v({n})" for n in nodes) + "\n"
 wr = " ".join(vec(n) for n in nodes)
+# the light-on and light-off cases carry the PAM4 outer levels (a 1 GHz square of 500 uApp)
+# through the step, so fb moves by the step and half the swing before the offset loop acts; the
+# square is two pulse trains, so that it is zero at the operating point
+SQUARE = ("Isq1 0 j dc 0 pulse(0 250u {t} 27p 27p 0.473n 1n{n})\n"
+          "Isq2 0 j dc 0 pulse(0 -250u {t2} 27p 27p 0.473n 1n{n})")
 cases = {
     "dc 0-500 uA": ("Iph 0 j dc 0", "dc Iph 0 500u 10u"),
     "500 uApp at full gain": ("Iph 0 j dc 250u sin(250u 250u 1e9 0)", "tran 2p 20n"),
     "0<->500 uA step": ("Iph 0 j dc 0 pwl(0 0 0.2u 0 0.200027u 500u 3u 500u 3.000027u 0)",
                         "tran 0.2n 6u"),
+    "light on with 500 uApp": ("Iph 0 j dc 0 pwl(0 0 10n 0 10.027n 500u)\n"
+                               + SQUARE.format(t="10n", t2="10.5n", n=""), "tran 5p 0.3u 0 5p"),
+    "light off with 500 uApp": ("Iph 0 j dc 500u pwl(0 500u 10n 500u 10.027n 0)\n"
+                                + SQUARE.format(t="0", t2="0.5n", n=" 10"), "tran 5p 0.3u 0 5p"),
 }
 idx = {n: k for k, n in enumerate(nodes)}
 peak, above, length = {}, {}, {}

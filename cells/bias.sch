@@ -6,7 +6,7 @@ S {}
 E {}
 T {bias: PTAT core (npn 1:8, 20 uA a branch) with start-up, the ibn and vref references, vcas = 2 Vbe + 0.2 V
 from a shunt regulator, and the vagc ceiling vmax from a replica Mg + Rs loop and a unity buffer} -1750 -800 0 0 0.4 0.4 {}
-T {operating points at rest: signoff sim signoff/autia13.toml op, commit 546c4bc
+T {operating points at rest: signoff sim signoff/autia13.toml op, commit OPCOMMIT
 written min < tt < max over ss_cold, tt and ff_hot} -1750 -700 0 0 0.25 0.25 {}
 
 C {iopin.sym} -1750 -500 0 1 {name=p5 lab=vcc}
@@ -58,7 +58,7 @@ N -1160 -330 -1160 -400 {lab=p}
 N -1120 -330 -1120 -80 {lab=p}
 N -1120 -80 -1120 120 {lab=p}
 C {lab_wire.sym} -1120 -200 3 0 {name=l9 lab=p}
-T {p 1.30 < 1.46 < 1.60 V} -1100 -300 0 0 0.2 0.2 {}
+T {p 1.3 < 1.46 < 1.6 V} -1100 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -1120 150 0 0 {name=RC model=rppd body=gnd spiceprefix=X w=1u l=55u b=0 m=1}
 T {14k: a PTAT drop of 0.28 V
 keeps Vce(Q2) < 1.4 V} -1080 60 0 0 0.2 0.2 {}
@@ -82,7 +82,7 @@ N -1400 230 -1360 230 {lab=bq}
 N -1360 230 -1360 300 {lab=bq}
 N -1360 300 -1160 300 {lab=bq}
 C {lab_wire.sym} -1260 300 0 0 {name=l13 lab=bq}
-T {bq 0.680 < 0.745 < 0.798 V} -1340 330 0 0 0.2 0.2 {}
+T {bq 0.68 < 0.745 < 0.798 V} -1340 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -1380 300 0 1 {name=Q1 model=npn13G2 Nx=1 spiceprefix=X}
 C {lab_pin.sym} -1400 300 0 0 {name=l14 lab=gnd}
 N -1400 330 -1400 500 {lab=gnd}
@@ -207,7 +207,7 @@ C {lab_pin.sym} 60 300 0 0 {name=l30 lab=ibn}
 C {lab_pin.sym} 100 300 0 1 {name=l31 lab=gnd}
 N 100 330 100 500 {lab=gnd}
 T {I1 = 20 uA string
-15.1 < 19.7 < 26.0 uA} 120 360 0 0 0.2 0.2 {}
+15.1 < 19.7 < 26 uA} 120 360 0 0 0.2 0.2 {}
 
 T {vmax: replica Mg + Rs against Rref, then a unity buffer} 560 -600 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 580 -400 0 0 {name=MTA model=sg13_hv_pmos w=20u l=1u ng=5 spiceprefix=X}
@@ -220,7 +220,7 @@ C {lab_pin.sym} 860 -400 0 0 {name=l34 lab=p}
 C {lab_pin.sym} 900 -400 0 1 {name=l35 lab=vcc}
 T {50 uA test currents, replica
 and reference
-38.3 < 50.0 < 66.3 uA each} 660 -480 0 0 0.2 0.2 {}
+38.3 < 50 < 66.3 uA each} 660 -480 0 0 0.2 0.2 {}
 N 600 -370 600 -340 {lab=va}
 N 600 -340 600 -230 {lab=va}
 N 600 -340 1360 -340 {lab=va}
@@ -258,7 +258,7 @@ N 600 100 660 100 {lab=vs}
 N 660 100 760 100 {lab=vs}
 N 760 100 900 100 {lab=vs}
 C {lab_wire.sym} 820 100 0 0 {name=l42 lab=vs}
-T {vs 0.881 < 0.948 < 1.00 V} 780 60 0 0 0.2 0.2 {}
+T {vs 0.881 < 0.948 < 1 V} 780 60 0 0 0.2 0.2 {}
 N 660 100 660 150 {lab=vs}
 C {sg13g2_pr/rppd.sym} 660 180 0 0 {name=RX model=rppd body=gnd spiceprefix=X w=0.5u l=8.6u b=0 m=1}
 N 660 210 660 250 {lab=bv}
@@ -269,21 +269,21 @@ C {sg13g2_pr/rppd.sym} 660 330 0 0 {name=RY model=rppd body=gnd spiceprefix=X w=
 N 660 360 660 500 {lab=gnd}
 T {Rx / Ry = 0.2 sets vs,
 Ry ~38 uA
-bv 0.721 < 0.776 < 0.820 V} 640 380 0 1 0.2 0.2 {}
+bv 0.721 < 0.776 < 0.82 V} 640 380 0 1 0.2 0.2 {}
 N 760 100 760 220 {lab=vs}
 C {sg13g2_pr/npn13G2.sym} 740 250 0 0 {name=QV model=npn13G2 Nx=1 spiceprefix=X}
 C {lab_pin.sym} 760 250 0 1 {name=l44 lab=gnd}
 N 760 280 760 500 {lab=gnd}
 T {Vbe multiplier: vs = 1.2 Vbe(60 uA)
 = Vbe(1.2 mA) + 60 mV
-39.8 < 62.0 < 93.8 uA} 800 300 0 0 0.2 0.2 {}
+39.8 < 62 < 93.8 uA} 800 300 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1180 -400 0 0 {name=MT1 model=sg13_hv_pmos w=8u l=1u ng=2 spiceprefix=X}
 N 1200 -500 1200 -430 {lab=vcc}
 C {lab_pin.sym} 1160 -400 0 0 {name=l45 lab=p}
 C {lab_pin.sym} 1200 -400 0 1 {name=l46 lab=vcc}
 T {OTA1 tail, 20 uA
-15.0 < 19.8 < 26.3 uA} 1240 -480 0 0 0.2 0.2 {}
+15 < 19.8 < 26.3 uA} 1240 -480 0 0 0.2 0.2 {}
 N 1200 -370 1200 -320 {lab=t1}
 N 1100 -320 1200 -320 {lab=t1}
 N 1200 -320 1300 -320 {lab=t1}
@@ -297,7 +297,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1320 -260 0 1 {name=MB model=sg13_hv_pmos w=20u l
 C {lab_pin.sym} 1300 -260 0 0 {name=l49 lab=t1}
 T {OTA1 inputs: MA on the
 reference, MB on the replica
-7.50 < 9.89 < 13.2 uA each} 1120 -200 0 0 0.2 0.2 {}
+7.5 < 9.88 < 13.1 uA each} 1120 -200 0 0 0.2 0.2 {}
 N 1100 -230 1100 240 {lab=oa}
 N 1100 240 1100 270 {lab=oa}
 N 1100 240 1140 240 {lab=oa}
@@ -340,7 +340,7 @@ C {lab_pin.sym} 1500 300 0 1 {name=l57 lab=gnd}
 N 1500 330 1500 500 {lab=gnd}
 T {density of MLA, so o1 = oa
 (no systematic offset)
-4.65 < 8.78 < 12.0 uA} 1540 360 0 0 0.2 0.2 {}
+4.65 < 8.78 < 12.1 uA} 1540 360 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1720 -400 0 1 {name=MBLA model=sg13_hv_pmos w=8u l=1u spiceprefix=X}
 N 1700 -500 1700 -430 {lab=vcc}
@@ -367,7 +367,7 @@ N 2000 -200 2040 -200 {lab=o2}
 N 2040 -200 2040 -400 {lab=o2}
 N 2040 -400 2060 -400 {lab=o2}
 C {lab_wire.sym} 1950 -200 0 0 {name=l63 lab=o2}
-T {o2 1.47 < 1.69 < 1.90 V} 1920 -260 0 0 0.2 0.2 {}
+T {o2 1.47 < 1.69 < 1.9 V} 1920 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1880 -100 0 0 {name=MBP model=sg13_hv_nmos w=4u l=1u spiceprefix=X}
 C {lab_pin.sym} 1860 -100 0 0 {name=l64 lab=vg}
 C {lab_pin.sym} 1900 -100 0 1 {name=l65 lab=gnd}
@@ -385,7 +385,7 @@ C {lab_pin.sym} 1760 50 0 0 {name=l67 lab=ibn}
 C {lab_pin.sym} 1800 50 0 1 {name=l68 lab=gnd}
 N 1800 80 1800 500 {lab=gnd}
 T {buffer tail 10 uA
-8.13 < 10.6 < 14.2 uA} 1820 150 0 0 0.2 0.2 {}
+8.13 < 10.7 < 14.2 uA} 1820 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 -150 2 0 {name=CM2 model=cap_cmim w=20u l=20u spiceprefix=X m=1}
 N 2000 -200 2000 -180 {lab=o2}
 N 2000 -120 2000 -100 {lab=vmax}
@@ -396,7 +396,7 @@ N 2100 -500 2100 -430 {lab=vcc}
 C {lab_pin.sym} 2100 -400 0 1 {name=l69 lab=vcc}
 T {output device, sources
 the 30 uA load near vcc
-41.4 < 52.0 < 66.9 uA} 2140 -340 0 0 0.2 0.2 {}
+41.5 < 52.2 < 67.3 uA} 2140 -340 0 0 0.2 0.2 {}
 N 2100 -370 2100 -100 {lab=vmax}
 N 2100 -100 2100 270 {lab=vmax}
 N 2100 -100 2200 -100 {lab=vmax}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {dcoc: offset-cancellation loop. A Miller integrator on outp - outn drives a degenerated npn sink at in,
 so in up (photocurrent) moves outp - outn down, out up and the sink current up} -1200 -960 0 0 0.4 0.4 {}
-T {operating points at rest: signoff sim signoff/autia13.toml op, commit 546c4bc
+T {operating points at rest: signoff sim signoff/autia13.toml op, commit OPCOMMIT
 written min < tt < max over ss_cold, tt and ff_hot} -1200 -860 0 0 0.25 0.25 {}
 
 C {iopin.sym} -1200 -340 0 1 {name=p1 lab=outp}
@@ -15,8 +15,8 @@ C {iopin.sym} -1200 -560 0 1 {name=p5 lab=vcc}
 C {iopin.sym} -1200 -40 0 1 {name=p6 lab=gnd}
 C {iopin.sym} -1200 -120 0 1 {name=p4 lab=ibn}
 C {iopin.sym} 1100 -420 0 0 {name=p3 lab=in}
-T {outp, outn 0.787 < 0.839 < 0.875 V} -1180 -240 0 0 0.2 0.2 {}
-T {in 0.890 < 0.918 < 0.937 V} 980 -400 0 0 0.2 0.2 {}
+T {outp, outn 0.597 < 0.686 < 0.757 V} -1180 -240 0 0 0.2 0.2 {}
+T {in 0.89 < 0.918 < 0.937 V} 980 -400 0 0 0.2 0.2 {}
 
 N -1200 -340 -1030 -340 {lab=outp}
 C {sg13g2_pr/rhigh.sym} -1000 -340 3 0 {name=RIM model=rhigh body=gnd spiceprefix=X w=0.5u l=95.6u b=0 m=1}
@@ -32,7 +32,7 @@ N 30 -640 480 -640 {lab=out}
 N 480 -640 480 -300 {lab=out}
 T {1.3 pF integrating cap,
 vm to the amplifier output} -40 -720 0 0 0.2 0.2 {}
-T {vm 0.787 < 0.839 < 0.875 V} -900 -370 0 0 0.2 0.2 {}
+T {vm 0.597 < 0.686 < 0.757 V} -900 -370 0 0 0.2 0.2 {}
 
 N -1200 -260 -1030 -260 {lab=outn}
 C {sg13g2_pr/rhigh.sym} -1000 -260 3 0 {name=RIP model=rhigh body=gnd spiceprefix=X w=0.5u l=95.6u b=0 m=1}
@@ -52,14 +52,14 @@ C {lab_pin.sym} -480 -530 0 0 {name=l4 lab=vcc}
 C {lab_pin.sym} -480 -500 0 0 {name=l5 lab=vcc}
 T {20 uA tail, low Vsd,sat: input
 common mode up to 1.35 V at 2.375 V
-18.2 < 23.6 < 30.8 uA} -640 -600 0 1 0.2 0.2 {}
+18.3 < 23.6 < 30.9 uA} -640 -600 0 1 0.2 0.2 {}
 N -480 -470 -480 -400 {lab=tail}
 N -600 -400 -480 -400 {lab=tail}
 N -480 -400 -360 -400 {lab=tail}
 N -600 -400 -600 -370 {lab=tail}
 N -360 -400 -360 -370 {lab=tail}
 C {lab_wire.sym} -420 -400 0 0 {name=l6 lab=tail}
-T {tail 1.80 < 1.87 < 1.91 V} -460 -450 0 0 0.2 0.2 {}
+T {tail 1.66 < 1.76 < 1.83 V} -460 -450 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} -620 -340 0 0 {name=MI1 model=sg13_hv_pmos w=40u l=1u ng=4 spiceprefix=X}
 C {lab_pin.sym} -600 -340 0 1 {name=l7 lab=vcc}
@@ -67,7 +67,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -380 -340 0 0 {name=MI2 model=sg13_hv_pmos w=40u 
 C {lab_pin.sym} -360 -340 0 1 {name=l8 lab=vcc}
 T {matched inputs, 40u/1u in weak inversion:
 low Vsg for headroom, 40 um2 for offset
-9.12 < 11.8 < 15.4 uA each} -560 20 0 0 0.2 0.2 {}
+9.14 < 11.8 < 15.5 uA each} -560 20 0 0 0.2 0.2 {}
 
 N -600 -310 -600 -190 {lab=d1}
 N -600 -190 -600 -160 {lab=d1}
@@ -135,8 +135,8 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 320 -140 0 0 {name=MN3 model=sg13_hv_nmos w=8u l=
 C {lab_pin.sym} 340 -140 0 1 {name=l22 lab=gnd}
 T {second stage, 4 x MN1 at 40 uA: same
 density, so o1 sits at d1 (no systematic
-offset)  37.0 < 47.7 < 62.3 uA} 470 -130 0 0 0.2 0.2 {}
-T {out 0.796 < 0.851 < 0.895 V} 360 -330 0 0 0.2 0.2 {}
+offset)  36.9 < 47.6 < 62.2 uA} 470 -130 0 0 0.2 0.2 {}
+T {out 0.795 < 0.849 < 0.893 V} 360 -330 0 0 0.2 0.2 {}
 
 N 480 -300 610 -300 {lab=out}
 C {sg13g2_pr/rhigh.sym} 640 -300 3 0 {name=RF model=rhigh body=gnd spiceprefix=X w=0.5u l=6.1u b=0 m=1}
@@ -151,13 +151,13 @@ C {sg13g2_pr/cap_cmim.sym} 760 -240 0 0 {name=CF model=cap_cmim w=36.5u l=36.5u 
 N 760 -210 760 -40 {lab=gnd}
 T {2.0 pF, also AC-grounds
 the sink base (no Miller)
-bs 0.795 < 0.849 < 0.891 V} 560 -200 0 0 0.2 0.2 {}
+bs 0.794 < 0.847 < 0.89 V} 560 -200 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/npn13G2.sym} 900 -300 0 0 {name=QS model=npn13G2 Nx=1 spiceprefix=X}
 C {lab_pin.sym} 920 -300 0 1 {name=l24 lab=gnd}
 T {sink, 35 to 640 uA: one emitter
 for the least Ccs, Ccb on in
-79.5 < 95.0 < 116 uA} 980 -330 0 0 0.2 0.2 {}
+78.1 < 93.5 < 115 uA} 980 -330 0 0 0.2 0.2 {}
 N 920 -330 920 -420 {lab=in}
 N 920 -420 920 -450 {lab=in}
 N 920 -420 1100 -420 {lab=in}
@@ -171,7 +171,7 @@ C {sg13g2_pr/rppd.sym} 920 -210 0 0 {name=RE model=rppd body=gnd spiceprefix=X w
 N 920 -180 920 -40 {lab=gnd}
 T {630 ohm: 0.34 V at 540 uA, Vbc <= 0.26 V
 at ff_hot, shot noise cut by 1 + gm Re
-es 54.6 < 59.9 < 66.4 mV} 980 -200 0 0 0.2 0.2 {}
+es 53.6 < 58.9 < 65.9 mV} 980 -200 0 0 0.2 0.2 {}
 
 N -640 -40 920 -40 {lab=gnd}
 C {lab_pin.sym} -640 -40 0 0 {name=l27 lab=gnd}

@@ -7,13 +7,12 @@ E {}
 T {tia: cascoded common-emitter shunt-feedback TIA, A = Rc/(Re1 + 1/gm1) ~ 12} -600 -780 0 0 0.3 0.3 {}
 T {DC: in = Vbe1 + I1 Re1, fb = in once the offset loop settles, col = fb + Vbe3} -600 -740 0 0 0.2 0.2 {}
 T {operating points at rest (no photocurrent), min < tt < max over ss_cold, tt, ff_hot, extracted layout:
-signoff sim signoff/autia13.toml op --corner tt,ss_cold,ff_hot, commit 546c4bc} -600 -710 0 0 0.2 0.2 {layer=8}
+signoff sim signoff/autia13.toml op --corner tt,ss_cold,ff_hot, commit OPCOMMIT} -600 -710 0 0 0.2 0.2 {layer=8}
 
 C {iopin.sym} -280 -600 0 1 {name=p8 lab=vcc}
 N -280 -600 -160 -600 {lab=vcc}
 N -160 -600 40 -600 {lab=vcc}
 N 40 -600 200 -600 {lab=vcc}
-N 200 -600 880 -600 {lab=vcc}
 C {iopin.sym} -280 380 0 1 {name=p9 lab=gnd}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} -140 -520 0 1 {name=MP1 model=sg13_hv_pmos w=5u l=0.5u ng=1 m=1 spiceprefix=X}
@@ -59,7 +58,7 @@ N 200 -440 200 -400 {lab=col}
 C {sg13g2_pr/npn13G2.sym} 180 -370 0 0 {name=Q2 model=npn13G2 Nx=4 spiceprefix=X}
 T {cascode, Q1's density:
 isolates col from Q1's Ccb} 280 -400 0 0 0.2 0.2 {}
-T {2.02 < 2.89 < 4.02 mA} 280 -360 0 0 0.2 0.2 {layer=8}
+T {2.02 < 2.89 < 4.01 mA} 280 -360 0 0 0.2 0.2 {layer=8}
 C {iopin.sym} 120 -370 0 1 {name=p5 lab=vcas}
 N 120 -370 160 -370 {lab=vcas}
 C {lab_pin.sym} 200 -370 0 1 {name=l10 lab=gnd}
@@ -71,7 +70,21 @@ T {4 emitters, ~1.0 mA each at tt
 (near peak ft, well below ikf)} 280 -260 0 0 0.2 0.2 {}
 T {2.83 < 4.16 < 5.92 mA} 280 -220 0 0 0.2 0.2 {layer=8}
 C {iopin.sym} -280 -230 0 1 {name=p1 lab=in}
-N -280 -230 120 -230 {lab=in}
+N -280 -230 -40 -230 {lab=in}
+N -40 -230 120 -230 {lab=in}
+N -40 -230 -40 -200 {lab=in}
+
+C {sg13g2_pr/rppd.sym} -40 -170 0 0 {name=RSN model=rppd body=gnd spiceprefix=X w=4u l=1.0u b=0 m=1}
+T {snubber, 80 ohm + 70 fF: damps the
+antiresonance of the inductor with
+the input node (30 to 50 GHz), where
+the loop gain at full reduction
+rises past 1 a second time} -20 -200 0 0 0.2 0.2 {}
+N -40 -140 -40 -110 {lab=sn}
+C {lab_wire.sym} -40 -125 3 0 {name=l48 lab=sn}
+C {sg13g2_pr/cap_cmim.sym} -40 -80 0 0 {name=CSN model=cap_cmim w=6.8u l=6.8u m=1 spiceprefix=X}
+N -40 -50 -40 -20 {lab=gnd}
+C {lab_pin.sym} -40 -20 0 1 {name=l49 lab=gnd}
 N 120 -230 160 -230 {lab=in}
 T {0.89 < 0.918 < 0.937 V} -200 -220 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 200 -230 0 1 {name=l4 lab=gnd}
@@ -92,25 +105,24 @@ N 320 -480 360 -480 {lab=col}
 C {iopin.sym} 360 -480 0 0 {name=p2 lab=col}
 T {1.68 < 1.75 < 1.81 V} 560 -460 0 0 0.2 0.2 {layer=8}
 
-C {sg13g2_pr/rppd.sym} 880 -530 0 0 {name=RC3 model=rppd body=gnd spiceprefix=X w=2u l=2.9u b=0 m=1}
-T {Rc3 ~377 ohm: 0.7 V drop tracks vcc - col;
-Vce3 0.9 V at rest} 980 -550 0 0 0.2 0.2 {}
-N 880 -600 880 -560 {lab=vcc}
-N 880 -500 880 -470 {lab=c3}
-C {lab_wire.sym} 880 -485 3 0 {name=l25 lab=c3}
-T {1.75 < 1.82 < 1.86 V} 890 -500 0 0 0.2 0.2 {layer=8}
+N 880 -520 880 -470 {lab=c3}
+N 880 -520 960 -520 {lab=c3}
+C {iopin.sym} 960 -520 0 0 {name=p10 lab=c3}
+T {collector on pa_out's shared collector vfc: its 86 ohm carries 9 mA,
+so a 0.5 mA step of Q3's current moves c3 by 43 mV} 980 -580 0 0 0.2 0.2 {}
+T {1.62 < 1.71 < 1.78 V} 890 -500 0 0 0.2 0.2 {layer=8}
 
 C {sg13g2_pr/npn13G2.sym} 860 -440 0 0 {name=Q3 model=npn13G2 Nx=4 spiceprefix=X}
 T {follower in the loop, 0.4 mA
 per emitter (vtrk's density)} 980 -450 0 0 0.2 0.2 {}
-T {1.16 < 1.67 < 2.34 mA} 980 -410 0 0 0.2 0.2 {layer=8}
+T {1.15 < 1.67 < 2.34 mA} 980 -410 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 880 -440 0 1 {name=l28 lab=gnd}
 N 880 -410 880 -360 {lab=fb}
 N 880 -360 880 -330 {lab=fb}
 N 880 -360 1280 -360 {lab=fb}
 N 1280 -360 1360 -360 {lab=fb}
 C {iopin.sym} 1360 -360 0 0 {name=p3 lab=fb}
-T {0.891 < 0.917 < 0.936 V} 1100 -350 0 0 0.2 0.2 {layer=8}
+T {0.89 < 0.917 < 0.936 V} 1100 -350 0 0 0.2 0.2 {layer=8}
 
 C {sg13g2_pr/npn13G2.sym} 860 -300 0 0 {name=Q3S model=npn13G2 Nx=4 spiceprefix=X}
 T {Q3's sink: 4 units of vtrk; an HBT puts
@@ -136,27 +148,27 @@ N 120 300 330 300 {lab=in}
 N 1280 -360 1280 60 {lab=fb}
 N 1280 60 1280 300 {lab=fb}
 
-C {sg13g2_pr/rppd.sym} 360 60 1 0 {name=RF2 model=rppd body=gnd spiceprefix=X w=2u l=4.36u b=0 m=1}
-T {Rf second half, 600 ohm} 300 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 360 60 1 0 {name=RF2 model=rppd body=gnd spiceprefix=X w=2u l=2.08u b=0 m=1}
+T {Rf second half, 300 ohm} 300 10 0 0 0.2 0.2 {}
 N 390 60 760 60 {lab=mid}
 N 760 60 1070 60 {lab=mid}
 C {lab_wire.sym} 560 60 0 0 {name=l38 lab=mid}
-T {0.89 < 0.918 < 0.937 V} 470 70 0 0 0.2 0.2 {layer=8}
+T {0.89 < 0.917 < 0.936 V} 470 70 0 0 0.2 0.2 {layer=8}
 
-C {sg13g2_pr/rppd.sym} 1100 60 1 0 {name=RF1 model=rppd body=gnd spiceprefix=X w=2u l=4.36u b=0 m=1}
-T {Rf first half, 600 ohm
-(Rf = 1.2 kohm)} 1040 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 60 1 0 {name=RF1 model=rppd body=gnd spiceprefix=X w=2u l=2.08u b=0 m=1}
+T {Rf first half, 300 ohm (Rf = 0.6 kohm):
+a 500 uA step moves fb by 0.3 V} 1040 -10 0 0 0.2 0.2 {}
 N 1130 60 1280 60 {lab=fb}
 
-C {sg13g2_pr/cap_cmim.sym} 760 130 2 0 {name=CB model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
-T {bootstrap: 216 fF >> Mg's gate C,
+C {sg13g2_pr/cap_cmim.sym} 760 130 2 0 {name=CB model=cap_cmim w=17u l=17u m=1 spiceprefix=X}
+T {bootstrap: 433 fF >> Mg's gate C,
 gate follows mid (cancels the Vds^2 term)} 440 110 0 0 0.2 0.2 {}
 N 760 60 760 100 {lab=mid}
 N 760 160 760 220 {lab=gmg}
 N 760 220 760 260 {lab=gmg}
 N 670 220 760 220 {lab=gmg}
 C {lab_wire.sym} 720 220 0 0 {name=l47 lab=gmg}
-T {0.0508 < 0.0601 < 0.0747 V} 770 220 0 0 0.2 0.2 {layer=8}
+T {0.0569 < 0.0691 < 0.0887 V} 770 220 0 0 0.2 0.2 {layer=8}
 
 C {sg13g2_pr/rhigh.sym} 640 220 3 0 {name=RG model=rhigh body=gnd spiceprefix=X w=0.5u l=33.7u b=0 m=1}
 T {100 kohm: DC gate bias from vagc,
@@ -164,9 +176,9 @@ isolates the bootstrap} 430 240 0 0 0.2 0.2 {}
 C {iopin.sym} 560 220 0 1 {name=p4 lab=vagc}
 N 560 220 610 220 {lab=vagc}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 760 280 1 0 {name=MG model=sg13_hv_nmos w=12u l=0.45u ng=4 m=1 spiceprefix=X}
-T {Mg gain control: ~400 ohm
-at the vmax ceiling} 820 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 280 1 0 {name=MG model=sg13_hv_nmos w=24u l=0.45u ng=8 m=1 spiceprefix=X}
+T {Mg gain control: ~200 ohm at the vmax
+ceiling, twice bias's replica MGR} 820 320 0 0 0.2 0.2 {}
 N 790 300 1280 300 {lab=fb}
 N 760 300 760 340 {lab=gnd}
 C {lab_pin.sym} 760 340 0 1 {name=l44 lab=gnd}
@@ -174,7 +186,7 @@ N 390 300 730 300 {lab=xs}
 C {lab_wire.sym} 560 300 0 0 {name=l43 lab=xs}
 T {0.89 < 0.918 < 0.937 V} 470 310 0 0 0.2 0.2 {layer=8}
 
-C {sg13g2_pr/rppd.sym} 360 300 1 0 {name=RS model=rppd body=gnd spiceprefix=X w=2u l=2.82u b=0 m=1}
-T {Rs 400 ohm: Rf || (Rs + Ron)
+C {sg13g2_pr/rppd.sym} 360 300 1 0 {name=RS model=rppd body=gnd spiceprefix=X w=2u l=1.3u b=0 m=1}
+T {Rs 200 ohm: Rf || (Rs + Ron)
 = Rf/2.5 at full reduction,
 halves Mg's swing} 140 235 0 0 0.2 0.2 {}

@@ -9,7 +9,7 @@ T {colr, filtered, is the post-amp's reference colref. The tracking generator ma
 (0.4 mA per emitter, 0.1 V of emitter degeneration) whose current follows vcc - col level:
 I_t = (vcc - V_t)/Rt, V_t = Vbe(QTA) + Vbe(QTB) + 0.1 V ~ col level} -600 -780 0 0 0.2 0.2 {}
 T {operating points at rest (no photocurrent), min < tt < max over ss_cold, tt, ff_hot, from the schematic:
-signoff sim signoff/autia13.toml op --corner tt,ss_cold,ff_hot, commit 546c4bc} -600 -700 0 0 0.2 0.2 {layer=8}
+signoff sim signoff/autia13.toml op --corner tt,ss_cold,ff_hot, commit OPCOMMIT} -600 -700 0 0 0.2 0.2 {layer=8}
 
 C {iopin.sym} -280 -600 0 1 {name=p5 lab=vcc}
 N -280 -600 -160 -600 {lab=vcc}
@@ -75,7 +75,7 @@ N 120 -230 160 -230 {lab=inr}
 C {lab_pin.sym} 200 -230 0 1 {name=l4 lab=gnd}
 N 200 -200 200 -160 {lab=e1r}
 C {lab_wire.sym} 200 -180 3 0 {name=l3 lab=e1r}
-T {0.0302 < 0.0414 < 0.0543 V} 210 -180 0 0 0.2 0.2 {layer=8}
+T {0.0303 < 0.0414 < 0.0543 V} 210 -180 0 0 0.2 0.2 {layer=8}
 
 C {sg13g2_pr/rppd.sym} 200 -130 0 0 {name=RE1R model=rppd body=gnd spiceprefix=X w=5u l=0.5u b=0 m=1}
 T {4 x Re1 (40 ohm)} 300 -140 0 0 0.2 0.2 {}
@@ -133,7 +133,7 @@ T {0.892 < 0.919 < 0.938 V} 380 10 0 0 0.2 0.2 {layer=8}
 
 C {sg13g2_pr/npn13G2.sym} 860 -300 0 0 {name=Q3RS model=npn13G2 Nx=1 spiceprefix=X}
 T {1/4 of Q3's sink: one unit of vtrk} 980 -310 0 0 0.2 0.2 {}
-T {0.289 < 0.417 < 0.584 mA} 980 -290 0 0 0.2 0.2 {layer=8}
+T {0.289 < 0.417 < 0.585 mA} 980 -290 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 840 -300 0 0 {name=l32 lab=vtrk}
 C {lab_pin.sym} 880 -300 0 1 {name=l34 lab=gnd}
 N 880 -270 880 -230 {lab=e3rs}

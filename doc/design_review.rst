@@ -71,10 +71,11 @@ Review of the plan
      - A step of the average current, or power-up with light present, is in no bench. A 500 uA
        step moves fb and col by about 0.6 V.
      - high
-     - vce includes a 0 to 500 uA step both ways, and startup runs at 0 and 500 uA. The bound on
-       the excursion is not built. Four attempts (design notes, item 5, and the review of the
-       input clamps below) show a conflict with the THD case and the gain control's start-up.
-       Row vce_max stays open at 2.19 V (ss_cold, Q1).
+     - vce includes a 0 to 500 uA step both ways, and startup runs at 0 and 500 uA. Four attempts
+       with clamps (design notes, item 5, and the review of the input clamps below) conflicted with
+       the THD case and the gain control's start-up. The excursion is now bounded by the gain plan
+       (Rf = 0.6 kohm, review of the gain plan below), and vce also steps the average with the
+       signal present (G2).
      - vce and startup at every corner, and vce at the four crossings.
    * - R8
      - No bench proves the gain-control loop's sign. A swapped amplifier input rails vagc high, and
@@ -146,7 +147,9 @@ Findings of the work
        the full-gain output of 362 mVpp only just reaches the detector threshold. fb swings
        ±0.30 V in the THD case, which is as much as a step may move it.
      - high
-     - Open. A lower detector threshold was tried with the input clamps and failed start-up (C2).
+     - Rf is 0.6 kohm (review of the gain plan), so fb swings ±0.15 V at 500 uApp, and a step of
+       the average moves it by 0.3 V. A lower detector threshold was tried with the input clamps
+       and failed start-up (C2).
      - thd (prints vagc and Mg's Vds swing), vce.
    * - S5
      - stab_agc printed 269 deg, which is not a phase margin. One sign in its loop model was wrong,
@@ -472,3 +475,126 @@ Review of the behavioural model
      - low
      - The stamp depends on the Makefile, so a changed install line reinstalls the packages.
      - ``make venv`` after a Makefile change; CI builds a fresh venv on every run.
+
+Review of the gain plan
+-----------------------
+
+The step of the average current (R7) is bounded by a new gain plan instead of clamps. Rf is
+0.6 kohm, so a 500 uA step moves fb and col by 0.3 V. Mg is twice as wide and Rs half as long, so
+the fully reduced Rf_eff is still Rf/2.5 with the same ceiling from bias. The post-amplifier's pair
+has one tail and a degeneration resistor in each emitter, so the tail's noise is common mode, and
+its gain of about 1.45 makes up the transimpedance. Q3's collector moves to pa_out's shared
+follower collector vfc, whose 86 ohm carries 9 mA, so the step moves it by 43 mV instead of
+0.19 V. An 80 ohm and 70 fF snubber on the input node damps the loop's second crossover
+(G5). The change was reviewed by reading and short ngspice runs on its schematic netlists, with
+the wire capacitance of the old drawn core added as an estimate, before it was built. Figures
+below are from the schematic unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - G1
+     - Light that comes on already modulated: the average steps from 0 to 500 uA in 27 ps with a
+       1 GHz square between 250 and 750 uA (the PAM4 outer levels). fb falls by 0.47 V (750 uA
+       through Rf), and QA reaches 1.523 V at ff_cold_slow_passives and 1.531 V at
+       ss_hot_high_supply, 1.543 V with the old core's wires added. QA's Vce rises about 1.6 V
+       for each volt that col falls.
+     - high
+     - QA's rest Vce is lowered by 0.08 V (the common load RCM is 123 ohm instead of 107 ohm), so
+       the same case gives 1.44 V at both crossings. In the light-off case QA then saturates
+       briefly (Vce down to about 0.2 V, base-collector junction forward by about 0.7 V), which
+       costs nothing once the offset loop has caught up. THD at ff_hot rose from 0.18 to 0.40 %.
+     - vce at every corner and at the crossings (its light-on case, G2).
+   * - G2
+     - The vce bench ran the step with no signal and the signal only on a steady average, so it
+       read about 0.2 V below the case of G1.
+     - medium
+     - vce has two more cases, light on and light off, each a 0 to 500 uA step of the average
+       carrying a 500 uA peak-to-peak square at 1 GHz (27 ps edges), for 0.3 us.
+     - vce at every corner and at the crossings.
+   * - G3
+     - Some figures of the proposal came from a netlist before its last edit (offset 5.4 mV
+       against 4.5 mV, stab_tia 76 and 63 deg against 74 and 61.5 deg).
+     - low
+     - The documents quote the runs of the built cells only.
+     - README, datasheet and doc/crossings.md, from the CI run that they name.
+   * - G4
+     - The assemblies already passed vfc while the cells still had their old ports, so a deck of
+       the working tree stopped with "Too many parameters for subcircuit type pa_out".
+     - low
+     - tia and pa_out get their new ports in xschem, and the assemblies land with them.
+     - tests/test_netlists.py checks every instance of the project's own subcircuits against its
+       port count.
+
+Findings of the work on the gain plan
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - G5
+     - stab_tia took the phase margin at the first frequency where |T| falls through 1. At fully
+       reduced gain |T| rises above 1 a second time between about 20 and 50 GHz, where the input
+       node's capacitance resonates with the 0.6 nH inductor and the photodiode's 150 fF. The
+       design on main had 40 deg there at ff_hot (schematic), where the bench printed 93.5 deg.
+       With Rf = 0.6 kohm and no snubber the second crossover was at 53 to 56 GHz with 29 to
+       38 deg.
+     - high
+     - The phase-margin code returns the worst margin over every crossover, falling or rising,
+       and refuses a sweep that ends with |T| at or above 1 (tests/test_meas.py has the cases,
+       with the worse crossover first and last). The 80 ohm and 70 fF snubber at the input node
+       damps the resonance, at a cost of about 1.5 GHz of bandwidth at ss_cold. A capacitor on
+       col did the same with 0.9 dB of peaking at full gain, and an R-C on col with 1.3 dB. A
+       base resistor on Q3 left the hump.
+     - stab_tia at every corner, tests/test_meas.py.
+   * - G6
+     - ac_min, and the fully reduced cases of stab_tia and the model bench, opened the gain
+       control at the detector with two ideal voltage-controlled sources between pa_out and agc.
+       The detector's load on the outputs was then missing from the fully reduced figures.
+     - medium
+     - A bench current of 3 uA into the detector's hold node lifts it 0.3 to 1 V above the
+       replica, so the amplifier rails vagc at vmax with the detector still on the outputs. The
+       benches print vagc, vmax and h - r, and stab_tia refuses a reduced case that is not at
+       the ceiling.
+     - ac_min, stab_tia and model at every corner.
+   * - G7
+     - A second .noise analysis in one ngspice session prints only the totals in its summary
+       plot, so the noise bench's contributors came out empty.
+     - low
+     - The summary analysis over 0.1 to 7 GHz runs first. The reading code refuses a summary
+       without device lines or whose devices do not add up to the total.
+     - noise at every corner (its log lists the five largest devices), tests/test_meas.py.
+   * - G8
+     - Rf alone at 0.6 kohm, with the split-tail pair kept, gave 16.9 / 15.3 / 18.8 pA/rtHz,
+       because the pair's tails and their emitter resistors put 5.6 and 6.2 pA/rtHz each into the
+       differential output, referred to the input through the smaller transimpedance.
+     - high
+     - One tail, whose noise is common mode, and emitter degeneration of 63 ohm each, with loads
+       of 131 ohm. The pair now gives about 4.4 pA/rtHz in all.
+     - noise at every corner.
+   * - G9
+     - With Mg and Rs unchanged, the fully reduced Rf_eff was Rf/1.75, and stab_agc could not
+       bracket an equilibrium for its closed-loop drift check (the control range spanned only
+       a factor of 1.74 in Zt).
+     - medium
+     - Mg is 24 um wide and Rs 200 ohm, half the impedance of bias's replica at the same gate
+       drive, so the fully reduced Rf_eff is Rf/2.5 again.
+     - stab_agc and ac_min at every corner.
+   * - G10
+     - A sink HBT at Q3's collector, tried to carry a larger current through a smaller Rc3, had
+       its collector 1.8 to 1.9 V above its emitter.
+     - medium
+     - Not built. Q3's collector sits on vfc instead.
+     - vce at every corner.

@@ -22,61 +22,55 @@ proc dummy {x y} {
 # edges and rows
 set xl -48.4
 set xr 48.4
-set yret 5.0
-set ytail 13.2
-set yrd 20.35
-set ypair 27.0
-set yrl 34.1
-set yrcm 39.81
-set yvcc 42.43
+set ygnd 5.0
+set yret 7.0
+set ytail 14.2
+set yre 21.6
+set ypair 28.9
+set yrl 37.4
+set yrcm 46.7
+set yvcc 52.3
 
 # horizontal tracks (bottom, top)
-set etb {7.6 8.6}
-set eta {9.2 10.2}
-set vtrk {10.9 11.5}
-set eb {17.815 18.815}
-set ea {21.885 22.885}
-set col {23.2 23.6}
-set colref {25.0 25.4}
-set op {28.9 29.9}
-set on {30.3 31.3}
+set et {9.6 11.2}
+set vtrk {11.8 12.4}
+set t {17.6 20.705}
+set ea {24.3 24.9}
+set col {25.5 25.9}
+set colref {27.4 27.8}
+set op {30.8 32.0}
+set on {33.6 34.8}
 
 # gnd strap over a substrate tap, and tapped spines on both edges
-rect psd -48.2 0.8 48.2 2.2
-rect psc -48.0 1.0 48.0 2.0
-rect metal1 $xl 0 $xr 3.0
+# both straps are 5 um wide because the whole tail current, 7 mA at ff_hot, can leave from one end
+rect psd -48.2 0.8 48.2 4.2
+rect psc -48.0 1.0 48.0 4.0
+rect metal1 $xl 0 $xr $ygnd
 foreach x {-47.9 47.9} {
-  rect psd [expr {$x-0.3}] 0.8 [expr {$x+0.3}] 33.5
-  rect psc [expr {$x-0.15}] 1.0 [expr {$x+0.15}] 33.3
+  rect psd [expr {$x-0.3}] 0.8 [expr {$x+0.3}] [expr {$yrl-1.0}]
+  rect psc [expr {$x-0.15}] 1.0 [expr {$x+0.15}] [expr {$yrl-1.2}]
   rect metal1 [expr {$x-0.5}] 0 [expr {$x+0.5}] [expr {$yrl+0.3}]
 }
 
-# tail emitter resistors, 41.7 ohm each, same orientation
+# tail emitter resistor RET as two 12 um halves in parallel, same orientation
 set ret [gen rppd w 12 l 1.66 bar 0]
 foreach x {-13.4 13.4} {
   place $ret $x $yret
-  rect metal1 [expr {$x-6.64}] 2.9 [expr {$x+6.64}] [expr {$yret-0.925}]
+  rect metal1 [expr {$x-6.64}] [expr {$ygnd-0.1}] [expr {$x+6.64}] [expr {$yret-0.925}]
+  rect metal2 [expr {$x-5.93}] [expr {$yret+0.885}] [expr {$x+5.93}] [lindex $et 1]
+  rect via1 [expr {$x-5.8}] [expr {[lindex $et 0]+0.1}] [expr {$x+5.8}] [expr {[lindex $et 1]-0.1}]
 }
-rect metal2 -19.33 [expr {$yret+0.885}] -7.47 [lindex $eta 1]
-rect via1 -19.2 [expr {[lindex $eta 0]+0.1}] -7.6 [expr {[lindex $eta 1]-0.1}]
-rect metal2 7.47 [expr {$yret+0.885}] 19.33 [lindex $etb 1]
-rect via1 7.6 [expr {[lindex $etb 0]+0.1}] 19.2 [expr {[lindex $etb 1]-0.1}]
 
-# tail row: dummy, A B B A A B B A A B B A, dummy
-rect metal1 -37.25 [lindex $etb 0] 37.25 [lindex $etb 1]
-rect metal1 -37.25 [lindex $eta 0] 37.25 [lindex $eta 1]
+# tail row: dummy, twelve units of QT, dummy
+rect metal1 -37.25 [lindex $et 0] 37.25 [lindex $et 1]
 rect metal1 -40.0 [lindex $vtrk 0] 37.25 [lindex $vtrk 1]
-foreach {x coll emit} [list \
-    -36.85 $ea $eta  -30.15 $eb $etb  -23.45 $eb $etb  -16.75 $ea $eta \
-    -10.05 $ea $eta   -3.35 $eb $etb    3.35 $eb $etb   10.05 $ea $eta \
-     16.75 $ea $eta   23.45 $eb $etb   30.15 $eb $etb   36.85 $ea $eta] {
+rect metal2 -37.25 [lindex $t 0] 37.25 [lindex $t 1]
+foreach x {-36.85 -30.15 -23.45 -16.75 -10.05 -3.35 3.35 10.05 16.75 23.45 30.15 36.85} {
   place npn13G2 $x $ytail
-  set top [lindex $coll 1]
-  set bottom [lindex $emit 0]
-  rect metal1 [expr {$x-0.3}] [expr {$ytail+1.02}] [expr {$x+0.3}] $top
-  rect via1 [expr {$x-0.2}] [expr {$top-0.9}] [expr {$x+0.2}] [expr {$top-0.1}]
-  rect metal2 [expr {$x-0.4}] $bottom [expr {$x+0.4}] $ytail
-  rect via1 [expr {$x-0.3}] [expr {$bottom+0.1}] [expr {$x+0.3}] [expr {$bottom+0.9}]
+  rect metal1 [expr {$x-0.3}] [expr {$ytail+1.02}] [expr {$x+0.3}] [expr {[lindex $t 0]+1.4}]
+  rect via1 [expr {$x-0.2}] [expr {[lindex $t 0]+0.1}] [expr {$x+0.2}] [expr {[lindex $t 0]+1.3}]
+  rect metal2 [expr {$x-0.4}] [lindex $et 0] [expr {$x+0.4}] $ytail
+  rect via1 [expr {$x-0.3}] [expr {[lindex $et 0]+0.1}] [expr {$x+0.3}] [expr {[lindex $et 1]-0.1}]
   rect metal1 [expr {$x-0.5}] [lindex $vtrk 0] [expr {$x+0.5}] [expr {$ytail-1.1}]
 }
 foreach x {-43.55 43.55} {
@@ -89,34 +83,50 @@ rect metal1 44.0 [expr {$ytail-0.3}] $xr [expr {$ytail+0.3}]
 rect metal2 $xl [lindex $vtrk 0] -39.3 [lindex $vtrk 1]
 rect via1 -39.9 [expr {[lindex $vtrk 0]+0.1}] -39.4 [expr {[lindex $vtrk 1]-0.1}]
 
-# ea and eb tracks, Rd centred between them with a head on each
-rect metal2 -37.25 [lindex $eb 0] 37.25 [lindex $eb 1]
-rect metal2 -37.25 [lindex $ea 0] 37.25 [lindex $ea 1]
-place [gen rppd w 2 l 3.59 bar 0] 0 $yrd
+# degeneration as two 4 um halves a side, A B B A under the pair units, t ends on the t track
+set re [gen rppd w 4 l 1.68 bar 0]
+foreach x {-10.05 -3.35 3.35 10.05} {
+  place $re $x $yre
+}
+rect metal1 [expr {$xl+1.0}] [expr {$yre-0.3}] -12.6 [expr {$yre+0.3}]
+rect metal1 12.6 [expr {$yre-0.3}] [expr {$xr-1.0}] [expr {$yre+0.3}]
+foreach {x1 x2} {-7.5 -5.9  -0.8 0.8  5.9 7.5} {
+  rect metal1 $x1 [expr {$yre-0.3}] $x2 [expr {$yre+0.3}]
+}
+
+# emitter heads: eb joins the inner halves, ea the outer ones over a track
+# each pair emitter drops straight onto its own half, so these joins carry no DC and need not match
+set top [expr {$yre+0.895}]
+set pad [expr {$yre+2.1}]
+rect metal2 -5.28 $top 5.28 $pad
+foreach x {-10.05 10.05} {
+  rect metal2 [expr {$x-1.93}] $top [expr {$x+1.93}] [lindex $ea 1]
+}
+rect metal2 -11.98 [lindex $ea 0] 11.98 [lindex $ea 1]
 
 # pair row: dummy, A B B A, dummy
 rect metal2 $xl [lindex $col 0] 10.25 [lindex $col 1]
 rect metal2 $xl [lindex $colref 0] 3.55 [lindex $colref 1]
-rect metal3 -10.55 [lindex $op 0] 10.55 [lindex $op 1]
-rect metal3 -10.55 [lindex $on 0] 10.55 [lindex $on 1]
-foreach {x base emit coll} [list \
-    -10.05 $col $ea $on  -3.35 $colref $eb $op  3.35 $colref $eb $op  10.05 $col $ea $on] {
+# op and on are 1.6 um apart because their coupling counts twice in the differential load
+rect metal3 -10.65 [lindex $op 0] 10.65 [lindex $op 1]
+rect metal3 -10.65 [lindex $on 0] 10.65 [lindex $on 1]
+foreach {x base coll} [list -10.05 $col $on  -3.35 $colref $op  3.35 $colref $op  10.05 $col $on] {
   place npn13G2 $x $ypair
   rect metal1 [expr {$x-0.2}] [lindex $base 0] [expr {$x+0.2}] [expr {$ypair-1.1}]
   rect via1 [expr {$x-0.1}] [expr {[lindex $base 0]+0.1}] [expr {$x+0.1}] [expr {[lindex $base 1]-0.1}]
   rect via2 [expr {$x-0.6}] [expr {$ypair-0.5}] [expr {$x+0.6}] [expr {$ypair+0.5}]
   rect metal3 [expr {$x-0.7}] [expr {$ypair-0.6}] [expr {$x+0.7}] [expr {$ypair+0.6}]
-  rect metal3 [expr {$x-0.5}] [lindex $emit 0] [expr {$x+0.5}] $ypair
-  rect via2 [expr {$x-0.4}] [expr {[lindex $emit 0]+0.1}] [expr {$x+0.4}] [expr {[lindex $emit 1]-0.1}]
-  rect metal1 [expr {$x-0.5}] [expr {$ypair+1.1}] [expr {$x+0.5}] [lindex $coll 1]
-  rect metal2 [expr {$x-0.5}] [lindex $coll 0] [expr {$x+0.5}] [lindex $coll 1]
-  rect via1 [expr {$x-0.4}] [expr {[lindex $coll 0]+0.1}] [expr {$x+0.4}] [expr {[lindex $coll 1]-0.1}]
-  rect via2 [expr {$x-0.4}] [expr {[lindex $coll 0]+0.1}] [expr {$x+0.4}] [expr {[lindex $coll 1]-0.1}]
+  rect metal3 [expr {$x-0.6}] [expr {$top+0.05}] [expr {$x+0.6}] $ypair
+  rect via2 [expr {$x-0.5}] [expr {$top+0.15}] [expr {$x+0.5}] [expr {$pad-0.1}]
+  rect metal1 [expr {$x-0.6}] [expr {$ypair+1.1}] [expr {$x+0.6}] [expr {$ypair+2.3}]
+  rect via1 [expr {$x-0.5}] [expr {$ypair+1.5}] [expr {$x+0.5}] [expr {$ypair+2.2}]
+  rect metal2 [expr {$x-0.6}] [expr {$ypair+1.4}] [expr {$x+0.6}] [lindex $coll 1]
+  rect via2 [expr {$x-0.5}] [expr {[lindex $coll 0]+0.1}] [expr {$x+0.5}] [expr {[lindex $coll 1]-0.1}]
 }
 
 # outputs narrow and spread apart once the collector current has left them
-rect metal3 10.45 [lindex $op 0] $xr [expr {[lindex $op 0]+0.4}]
-rect metal3 10.45 [expr {[lindex $on 1]-0.4}] $xr [lindex $on 1]
+rect metal3 10.55 [lindex $op 0] $xr [expr {[lindex $op 0]+0.4}]
+rect metal3 10.55 [expr {[lindex $on 1]-0.4}] $xr [lindex $on 1]
 foreach x {-16.75 16.75} {
   dummy $x $ypair
 }
@@ -124,27 +134,28 @@ rect metal1 $xl [expr {$ypair-0.3}] -17.2 [expr {$ypair+0.3}]
 rect metal1 17.2 [expr {$ypair-0.3}] $xr [expr {$ypair+0.3}]
 
 # loads, matched, with their guard rings on gnd
-set rl [gen rppd w 4 l 3.64 bar 0]
-place $rl -3.0 $yrl
-place $rl 3.0 $yrl
-rect metal2 -4.5 [lindex $on 0] -1.5 [expr {$yrl-1.875}]
-rect via2 -4.4 [expr {[lindex $on 0]+0.1}] -1.6 [expr {[lindex $on 1]-0.1}]
-rect metal2 1.5 [lindex $op 0] 4.5 [expr {$yrl-1.875}]
-rect via2 1.6 [expr {[lindex $op 0]+0.1}] 4.4 [expr {[lindex $op 1]-0.1}]
-rect metal1 [expr {$xl+1.0}] [expr {$yrl-0.3}] -5.5 [expr {$yrl+0.3}]
-rect metal1 5.5 [expr {$yrl-0.3}] [expr {$xr-1.0}] [expr {$yrl+0.3}]
+set rl [gen rppd w 8 l 3.77 bar 0]
+place $rl -5.1 $yrl
+place $rl 5.1 $yrl
+rect metal2 -6.6 [lindex $on 0] -3.6 [expr {$yrl-1.94}]
+rect via2 -6.5 [expr {[lindex $on 0]+0.1}] -3.7 [expr {[lindex $on 1]-0.1}]
+rect metal2 3.6 [lindex $op 0] 6.6 [expr {$yrl-1.94}]
+rect via2 3.7 [expr {[lindex $op 0]+0.1}] 6.5 [expr {[lindex $op 1]-0.1}]
+rect metal1 [expr {$xl+1.0}] [expr {$yrl-0.3}] -9.7 [expr {$yrl+0.3}]
+rect metal1 9.7 [expr {$yrl-0.3}] [expr {$xr-1.0}] [expr {$yrl+0.3}]
+rect metal1 -0.6 [expr {$yrl-0.3}] 0.6 [expr {$yrl+0.3}]
 
-# common load, 27 ohm, from vcc
-place [gen rppd w 20 l 2.1 bar 0] 0 $yrcm
-rect metal2 -4.93 [expr {$yrl+1.875}] -1.07 [expr {$yrcm-1.105}]
-rect metal2 1.07 [expr {$yrl+1.875}] 4.93 [expr {$yrcm-1.105}]
-rect metal1 -5.64 [expr {$yrl+2.73}] -5.0 [expr {$yrcm-1.96}]
-rect metal1 5.0 [expr {$yrl+2.73}] 5.64 [expr {$yrcm-1.96}]
-rect metal2 -9.93 [expr {$yrcm+1.105}] 9.93 $yvcc
+# common load RCM from vcc, centred over the loads
+place [gen rppd w 20 l 9.23 bar 0] 0 $yrcm
+rect metal2 -9.03 [expr {$yrl+1.94}] 9.03 [expr {$yrcm-4.67}]
+foreach {x1 x2} {-9.74 -9.14  9.14 9.74} {
+  rect metal1 $x1 [expr {$yrl+2.8}] $x2 [expr {$yrcm-5.6}]
+}
+rect metal2 -9.93 [expr {$yrcm+4.67}] 9.93 $yvcc
 
 # ports
-pin vcc metal2 $xl $yvcc $xr [expr {$yvcc+3.0}]
-pin gnd metal1 $xl 0 $xr 3.0
+pin vcc metal2 $xl $yvcc $xr [expr {$yvcc+5.0}]
+pin gnd metal1 $xl 0 $xr $ygnd
 pin col metal2 $xl [lindex $col 0] [expr {$xl+0.6}] [lindex $col 1]
 pin colref metal2 $xl [lindex $colref 0] [expr {$xl+0.6}] [lindex $colref 1]
 pin vtrk metal2 $xl [lindex $vtrk 0] [expr {$xl+0.6}] [lindex $vtrk 1]

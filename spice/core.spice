@@ -1,5 +1,5 @@
 * core: the drawn part of autia13, tia with Mg and the post-amplifier's first pair
-.subckt core in colref op on vagc vcas ibn vtrk vcc gnd
-Xtia in col fb vagc vcas ibn vtrk vcc gnd tia
+.subckt core in colref op on vfc vagc vcas ibn vtrk vcc gnd
+Xtia in col fb vfc vagc vcas ibn vtrk vcc gnd tia
 Xpair col colref op on vtrk vcc gnd pa_pair
 .ends core

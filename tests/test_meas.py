@@ -375,6 +375,40 @@ def test_pm_no_figure_without_crossover_or_beyond_360():
         meas.phase_margin(F, np.where(F > 1e9, np.nan, integrator(F)))
 
 
+def resonant_loop(ph1, ph3):
+    # |T| falls through 1 at 1 MHz, rises through it at 100 MHz and falls again at 1 GHz;
+    # the phase runs linearly in log f from ph1 at 1 MHz to ph3 at 1 GHz
+    lf = np.log10(F)
+    mag = np.interp(lf, [3, 6, 7, 8, 8.5, 9, 12], [1e3, 1.0, 0.5, 1.0, 1.5, 1.0, 1e-3])
+    ph = np.interp(lf, [3, 6, 9, 12], [-90.0, ph1, ph3, ph3 - 60.0])
+    return mag * np.exp(1j * np.radians(ph))
+
+
+def test_pm_worst_of_several_crossovers_both_orders():
+    pm, fc = meas.phase_margin(F, resonant_loop(-100.0, -150.0))
+    assert pm == pytest.approx(30.0, abs=0.5)
+    assert fc == pytest.approx(1e9, rel=5e-3)
+    pm, fc = meas.phase_margin(F, resonant_loop(-150.0, -100.0))
+    assert pm == pytest.approx(30.0, abs=0.5)
+    assert fc == pytest.approx(1e6, rel=5e-3)
+
+
+def test_pm_rising_crossover_counts():
+    # the worst phase sits where |T| comes back up through 1 (100 MHz)
+    lf = np.log10(F)
+    T = resonant_loop(-100.0, -100.0) * np.exp(1j * np.radians(np.interp(lf, [6, 8, 9], [0.0, -60.0, 0.0])))
+    pm, fc = meas.phase_margin(F, T)
+    assert pm == pytest.approx(20.0, abs=0.5)
+    assert fc == pytest.approx(1e8, rel=5e-3)
+
+
+def test_pm_no_figure_when_the_sweep_ends_above_one():
+    lf = np.log10(F)
+    mag = np.interp(lf, [3, 6, 9, 12], [1e3, 1.0, 0.5, 2.0])
+    with pytest.raises(ValueError):
+        meas.phase_margin(F, mag * np.exp(-1j * np.radians(100.0)))
+
+
 def test_worst_pm_both_orders():
     assert meas.worst_pm([("tt", 62.0), ("ss_cold", 48.5)]) == ("ss_cold", 48.5)
     assert meas.worst_pm([("ss_cold", 48.5), ("tt", 62.0)]) == ("ss_cold", 48.5)
@@ -409,6 +443,42 @@ def test_irn_white():
         1e-16 * (7e9 - 0.1e9), rel=1e-12)
     assert meas.irn_avg(FN, onoise, 1000.0) == pytest.approx(10e-12,
                                                              rel=1e-12)
+
+
+def test_noise_contributors_known_summary():
+    with open(case("noise_summary.txt")) as fh:
+        total, dev = meas.noise_contributors(fh.read())
+    assert total == pytest.approx(make_cases.NOISE_TOTAL, rel=1e-9)
+    assert set(dev) == {"xdut.x1.xq1", "xdut.x1.xrf", "xdut.x2.xmn1", "xpd", "rload"}
+    assert dev["xdut.x1.xq1"] == pytest.approx(math.hypot(3.0e-4, 1.2e-4), rel=1e-6)
+    assert dev["xdut.x1.xrf"] == pytest.approx(2.0e-4, rel=1e-6)
+    assert dev["xpd"] == pytest.approx(2.4e-4, rel=1e-6)
+    names = [name for name, _ in meas.largest(dev, 5)]
+    assert names == ["xdut.x1.xq1", "xpd", "xdut.x1.xrf", "rload", "xdut.x2.xmn1"]
+
+
+def test_largest_both_orders():
+    a = {"q1": 5.7, "rf": 3.5, "pd": 3.4}
+    b = dict(reversed(list(a.items())))
+    assert meas.largest(a, 2) == meas.largest(b, 2) == [("q1", 5.7), ("rf", 3.5)]
+    assert meas.largest({"b": 1.0, "a": 1.0}, 1) == [("a", 1.0)]
+    with pytest.raises(ValueError):
+        meas.largest(a, 0)
+
+
+def test_noise_contributors_bad_input():
+    with open(case("noise_summary.txt")) as fh:
+        good = fh.read()
+    with pytest.raises(ValueError):          # garbled number
+        meas.noise_contributors(good.replace("= 2.0000000000e-04", "= 2.0e-04V"))
+    with pytest.raises(ValueError):          # no total
+        meas.noise_contributors("\n".join(l for l in good.splitlines() if not l.startswith("onoise_total =")))
+    with pytest.raises(ValueError):          # a device missing: the rest no longer add up
+        meas.noise_contributors("\n".join(l for l in good.splitlines() if "xpd" not in l))
+    with pytest.raises(ValueError):          # totals only, as a second noise run prints
+        meas.noise_contributors("inoise_total = 1e-06\nonoise_total = 4.6e-04\n")
+    with pytest.raises(ValueError):
+        meas.noise_contributors("")
 
 
 def test_psd_f_squared():

@@ -11,6 +11,10 @@ It writes these files, in the text layout of ngspice `wrdata`
   ac_complex.txt    freq re im freq re im        (two complex AC vectors)
   bad_nonnumeric.txt, bad_ragged.txt, bad_nan.txt, bad_inf.txt,
   bad_scale.txt (second scale column differs), empty.txt
+
+and noise_summary.txt, in the layout of ngspice's `print all` of a noise2 plot: five devices
+whose integrated output noise adds in quadrature to onoise_total, each with its sources, a
+duplicated source name and an inoise line, as ngspice prints them.
 """
 
 import os
@@ -36,6 +40,29 @@ def ac_data():
     za = 316.0 / (1 + 1j * f / 7e9)
     zb = 1.0 / (1 + 1j * f / 1e9) ** 2
     return f, za, zb
+
+
+# (name, V rms) of the noise summary; device lines precede their sources
+NOISE = [
+    ("q.xdut.x1.xq1.qnpn13g2", 3.0e-4), ("q.xdut.x1.xq1.qnpn13g2_ib", 1.8e-4),
+    ("q.xdut.x1.xq1.qnpn13g2_ic", 2.4e-4),
+    ("r.xdut.x1.xq1.rsub", 1.2e-4), ("r.xdut.x1.xq1.rsub_thermal", 1.2e-4),
+    ("n.xdut.x1.xrf.nr1", 2.0e-4), ("n.xdut.x1.xrf.nr1_body thermal noise", 1.6e-4),
+    ("n.xdut.x1.xrf.nr1_end 1 resistance thermal noise", 0.848528e-4),
+    ("n.xdut.x1.xrf.nr1_end 2 resistance thermal noise", 0.848528e-4),
+    ("n.xdut.x2.xmn1.nsg13_hv_nmos", 0.5e-4), ("n.xdut.x2.xmn1.nsg13_hv_nmos_flicker", 0.0),
+    ("n.xdut.x2.xmn1.nsg13_hv_nmos_flicker", 1.0e-6), ("n.xdut.x2.xmn1.nsg13_hv_nmos_idid", 0.5e-4),
+    ("r.xpd.rs", 2.4e-4), ("r.xpd.rs_thermal", 2.4e-4),
+    ("rload", 1.0e-4), ("rload_thermal", 1.0e-4),
+]
+NOISE_TOTAL = 4.631414e-4
+
+
+def noise_text():
+    lines = ["inoise_total = 1.0000000000e-06", f"onoise_total = {NOISE_TOTAL:.10e}"]
+    lines += [f"inoise_total_{n} = {v * 2e-3:.10e}" for n, v in NOISE[:3]]
+    lines += [f"onoise_total_{n} = {v:.10e}" for n, v in NOISE]
+    return "\n".join(lines) + "\n"
 
 
 def fmt(row):
@@ -82,6 +109,7 @@ def main(outdir=HERE):
     bad[7] = fmt((t[7], va[7], t[7] + 1e-12, vb[7]))
     write(outdir, "bad_scale.txt", "".join(bad))
     write(outdir, "empty.txt", "")
+    write(outdir, "noise_summary.txt", noise_text())
 
 
 if __name__ == "__main__":

@@ -64,6 +64,9 @@ Each entry names the run that showed it (a scratch ngspice run of the cells at t
    corners and 1.42 V or below at the crossings.
    A way on is a clamp at Q1's cascode node for the falling step, which touches no signal, with a
    sharper clamp (one with gain) or a faster offset path for the rising step.
+   Outcome: the row is met by a gain plan that halves the excursion instead (item 20). Rf is
+   0.6 kohm, and the post-amplifier makes up the transimpedance with a pair whose tail noise is
+   common mode.
 6. **stab_agc read 269 deg at tt.** The bench took -i(Vh) as the current that the amplifier
    pushes into vagc, but ngspice's i(V) is already the current into the source's + node. The sign
    was reversed and gm came out as -9.1 uS. With d|Zt|/dvagc < 0, T had +90 deg at crossover, and
@@ -168,3 +171,90 @@ Each entry names the run that showed it (a scratch ngspice run of the cells at t
     is a fitted set of poles and zeros, the input node's capacitance is lossy, and the loop is
     broken by moving Q1's base to its own node held by a source at the operating point. The
     error is 0.43 to 1.73 % over the corners.
+20. **The step of the average current, bounded by the gain plan.** Shortening Rf's halves to
+    0.6 kohm in all, with nothing else changed (`signoff sim` of scratch copies of the schematic
+    netlists), gave 1.46 / 1.53 / 1.37 V of Vce (tt / ss_cold / ff_hot) but 16.9 / 15.3 / 18.8
+    pA/rtHz of noise, because the split tails of the pair and their emitter resistors put
+    5.6 and 6.2 pA/rtHz each into the output once referred through the smaller transimpedance.
+    Q3 was still the worst device (1.53 V at ss_cold), because its collector resistor turned the
+    0.5 mA step of its current into 0.22 V. Fix: the pair has one tail and 63 ohm of degeneration
+    in each emitter, with 131 ohm loads, so the tail's noise is common mode and the pair's gain is
+    about 1.45 instead of 0.9. Q3's collector sits on pa_out's shared collector vfc, whose resistor
+    (86 ohm) carries the followers' current as well, so the step moves it by 43 mV. The schematic
+    then gave 1.26 / 1.32 / 1.19 V, 11.1 / 10.3 / 12.0 pA/rtHz and 55.6 dBohm.
+21. **A sink at Q3's collector saw 1.9 V.** Before Q3's collector moved to vfc, a sink HBT on vtrk
+    was tried at c3 to carry more current through a smaller Rc3 (0.094 V for the step instead of
+    0.19 V). The sink itself had c3 on its collector and 0.1 V on its emitter, and the vce bench
+    read 1.87 V on it at tt. Doubling Q3 and its sink instead gave 1.40 V at ss_cold and 1.45 V at
+    ss_hot_high_supply for 4.2 mW more. Fix: Q3's collector on vfc, which costs no current.
+22. **A second crossover of the TIA loop at fully reduced gain.** With Rf at 0.6 kohm, stab_tia
+    still printed 35 deg at tt and 29 deg at ff_hot for the reduced case, at 55 to 63 GHz. The
+    loop gain falls below 1 near 15 GHz and rises above it again from 20 to 50 GHz, where the
+    inductor and the photodiode's 150 fF leave the input node with its own capacitance only. The
+    bench took the first crossover, so the same hump on main (40 deg at ff_hot on the
+    schematic) had gone unseen. Fix: the phase margin is the worst over every crossover, and an
+    80 ohm, 70 fF snubber on the input node damps the hump. Tried first: 20 fF on col (51 deg, but
+    0.9 dB of peaking at full gain), 50 ohm and 50 fF on col (1.3 dB), 100 ohm in Q3's base (the
+    hump stayed), and snubbers of 100 ohm with 50 fF (55 deg with Mg at full width), 70 ohm with
+    50 fF (58 deg) and 60 ohm with 100 fF (76 deg, but 9.4 GHz at ss_cold).
+23. **The gain control's range too narrow for stab_agc.** With Mg and Rs kept at their old sizes,
+    the fully reduced Rf_eff was Rf/1.75, and stab_agc stopped at tt because the control range
+    (605 to 348 ohm of Zt) could not bracket an equilibrium 1.3 times away on each side for its
+    drift check. Fix: Mg twice as wide and Rs half as long, so that Rf_eff at the ceiling is
+    Rf/2.5 again with the vmax replica in bias unchanged.
+24. **Light that comes on already modulated took QA to 1.53 V** at ff_cold_slow_passives and
+    ss_hot_high_supply (review G1), while the vce bench's separate cases read 1.34 V. The square
+    between 250 and 750 uA moves fb by 0.47 V at its high level, and QA's Vce rises about 1.6 V
+    for each volt that col falls. A smaller Rf (0.55 kohm) alone gave 1.49 V. Fix: QA's rest Vce
+    is 0.08 V lower (RCM 123 ohm), which gives 1.44 V, and vce carries the case.
+25. **The noise bench's contributors came out empty.** The bench ran its summary analysis after
+    the spectrum's, and a second .noise in one ngspice session prints only the totals in its
+    summary plot. Fix: the summary runs first.
+26. **The model's bandwidth error rose to 3.9 % with the new feedback network.** The model bench
+    (`signoff sim signoff/autia13.toml model --corner tt --schematic`) read bw_err_pct 3.91 after
+    Rf went to 0.6 kohm with Mg twice as wide. Swapping each fitted block of the model for its
+    simulated response showed that the fit of Rf's admittance caused it. Mg's capacitance through
+    Rs and the bootstrap leaves a dip near 9 GHz, and the fit with one zero and two poles had run
+    its poles out to the bound. The input node's shunt, which did not describe the snubber, was
+    worth 0.6 %. Fix: Rf's admittance is fitted with two zeros and two poles, and the input node
+    is a capacitance with the snubber's series R-C branch beside it. The error is 0.30, 0.69 and
+    0.17 % at tt, ss_cold and ff_hot.
+27. **The model's noise read 22 % low** (8.9 against 11.4 pA/rtHz at tt). It left out the offset
+    loop's sink and pedestal, Re1, the snubber, the follower, Rc and MP2, and it took Q1's base
+    noise from the fitted rb alone, which holds neither re nor the parasitic base resistance.
+    Comparing each source's spectrum with the whole circuit's .noise by device then showed Q1's
+    collector shot noise 14 % low, because that current also draws Q1's intrinsic base current,
+    which the input node's impedance turns into more noise. Fix: the model bench runs two .noise
+    analyses of the stage with the loop broken and groups them by device (Q1's resistances, the
+    collector load, the offset loop, the rest of the input node), takes Re1 and Q1's intrinsic
+    base admittance from the operating point, and refers the collector shot noise with its base
+    current. The model reads 1.3 % low at tt, ss_cold and ff_hot, which is the 1.2 % by which its
+    100 MHz transimpedance is high.
+28. **The pair's static model clipped too late.** With QA resting at 0.7 V of Vce, the single-tail
+    pair bends where its input rises past 0.15 to 0.25 V, and the model kept its tanh up to a hard
+    clip at the largest op - on, 9 % high at 0.3 V at tt. A knee fitted alone to the rising side
+    came out soft at ff_hot, compressed small signals and took rlm to 0.84. Fix: the knee keeps a
+    fitted fraction of its slope past the bend, which follows the rising side within 0.024 V at
+    ff_hot. rlm is 0.989, 0.977 and 0.989 at tt, ss_cold and ff_hot.
+29. **Wires of the redrawn tia over the current limits at ff_hot.** The limits are those of the
+    SG13G2 Process Specification, section 2.15 (Maximum Current Densities, at 105 °C): 1 mA/um
+    of Metal1, 2 mA/um of Metal2 to Metal5, 0.36 and 0.6 mA for the narrowest lines, 0.4 mA a
+    via cut and 0.3 mA a contact. Rc's 4.0 mA reached Q2's collectors through a 0.6 um metal1
+    drop and the 0.24 um col line (6.7 and 8.3 times the limit). MP2's 1.9 mA crossed one via2
+    cut (4.8 times) and 0.5 to 0.62 um of metal2 and metal3 (1.5 to 1.7 times), and its source
+    fingers met vcc through 0.2 um of metal1 (1.3 times). Q1's collector via1s (2 cuts for 1.5
+    mA), the cn column via2s (1 cut for 0.48 mA), the e1 strap (1.2 times) and Rc's 3.96 um of
+    metal1 to vcc were over as well. Fix: a metal2 bus over Q2's collectors, 0.6, 1.1 and 1.7 um
+    wide for 1, 2 and 3 mA, fed from Rc by a 2.7 um drop, with the col line on to Q3 and the pin
+    left at 0.24 um. MP2's path to the cn strap is 1.0 to 1.27 um wide with 6 via2 cuts, metal2
+    strips carry its source current, and every via has the cuts its current needs. col gained
+    1.5 fF and cn 1.1 fF of wire capacitance, and the TIA loop's phase margin at ff_hot (stab_tia,
+    tia extracted) went from 55.5 to 56.6 deg. Rc's heads keep 11 contacts each (3.3 mA), which
+    the generator sets from Rc's 4 um width. The 2.5 um vcc and gnd straps must be fed along their
+    length from above.
+30. **stab_agc stopped at ss_cold after the output common mode fell.** With the new pair the
+    outputs rest 0.15 V lower (0.69 V at tt), so the detector's hold node sits near 0.07 V and
+    decays more slowly. `signoff sim signoff/autia13.toml stab_agc --corner ss_cold --schematic`
+    found the detector still moving by 1.3 mV over the last fifth of its 0.5 us stair from 0.15 to
+    0.08 V. Fix: every stair of the detector's ladder is 0.8 us, as long as its first three steps.
+    The margin at ss_cold is 82.9 deg.
