@@ -6,7 +6,7 @@ S {}
 E {}
 T {agc: peak detector on outp/outn against a replica at the output common mode plus a threshold,
 then a transconductance amplifier integrating on CA into vagc, which never passes vmax} -1300 -860 0 0 0.4 0.4 {}
-T {operating points at rest: signoff sim signoff/autia13.toml op, commit OPCOMMIT
+T {operating points at rest: signoff sim signoff/autia13.toml op, commit 99bb1c6
 written min < tt < max over ss_cold, tt and ff_hot} -1300 -760 0 0 0.25 0.25 {}
 
 C {iopin.sym} -1300 -560 0 1 {name=p7 lab=vcc}

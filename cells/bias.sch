@@ -6,7 +6,7 @@ S {}
 E {}
 T {bias: PTAT core (npn 1:8, 20 uA a branch) with start-up, the ibn and vref references, vcas = 2 Vbe + 0.2 V
 from a shunt regulator, and the vagc ceiling vmax from a replica Mg + Rs loop and a unity buffer} -1750 -800 0 0 0.4 0.4 {}
-T {operating points at rest: signoff sim signoff/autia13.toml op, commit OPCOMMIT
+T {operating points at rest: signoff sim signoff/autia13.toml op, commit 99bb1c6
 written min < tt < max over ss_cold, tt and ff_hot} -1750 -700 0 0 0.25 0.25 {}
 
 C {iopin.sym} -1750 -500 0 1 {name=p5 lab=vcc}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {dcoc: offset-cancellation loop. A Miller integrator on outp - outn drives a degenerated npn sink at in,
 so in up (photocurrent) moves outp - outn down, out up and the sink current up} -1200 -960 0 0 0.4 0.4 {}
-T {operating points at rest: signoff sim signoff/autia13.toml op, commit OPCOMMIT
+T {operating points at rest: signoff sim signoff/autia13.toml op, commit 99bb1c6
 written min < tt < max over ss_cold, tt and ff_hot} -1200 -860 0 0 0.25 0.25 {}
 
 C {iopin.sym} -1200 -340 0 1 {name=p1 lab=outp}

@@ -8,7 +8,7 @@ T {pa_out: two emitter followers into 100 ohm across and 100 fF a side, on one s
 T {The load's differential current leaves the sum of the follower currents unchanged, so vfc does not move
 with the signal. Separate collector resistors moved each collector by the full load current.} -260 -800 0 0 0.2 0.2 {}
 T {operating points at rest (no photocurrent), min < tt < max over ss_cold, tt, ff_hot, from the schematic:
-signoff sim signoff/autia13.toml op --corner tt,ss_cold,ff_hot, commit OPCOMMIT} -260 -740 0 0 0.2 0.2 {layer=8}
+signoff sim signoff/autia13.toml op --corner tt,ss_cold,ff_hot, commit 99bb1c6} -260 -740 0 0 0.2 0.2 {layer=8}
 
 C {iopin.sym} 40 -600 0 1 {name=p6 lab=vcc}
 N 40 -600 400 -600 {lab=vcc}

@@ -9,7 +9,7 @@ T {One tail feeds both degeneration resistors, so its noise is common mode and l
 an HBT on the tracking line, so the load drop tracks the vcc - col level. When the pair switches fully, the off
 side's emitter falls by Ic Re and its collector rises by Ic RL, which bounds QA's Vce in a step of the average.} -220 -800 0 0 0.2 0.2 {}
 T {operating points at rest (no photocurrent), min < tt < max over ss_cold, tt, ff_hot, extracted layout:
-signoff sim signoff/autia13.toml op --corner tt,ss_cold,ff_hot, commit OPCOMMIT} -220 -720 0 0 0.2 0.2 {layer=8}
+signoff sim signoff/autia13.toml op --corner tt,ss_cold,ff_hot, commit 99bb1c6} -220 -720 0 0 0.2 0.2 {layer=8}
 
 C {iopin.sym} 80 -600 0 1 {name=p6 lab=vcc}
 N 80 -600 400 -600 {lab=vcc}

@@ -7,7 +7,7 @@ E {}
 T {tia: cascoded common-emitter shunt-feedback TIA, A = Rc/(Re1 + 1/gm1) ~ 12} -600 -780 0 0 0.3 0.3 {}
 T {DC: in = Vbe1 + I1 Re1, fb = in once the offset loop settles, col = fb + Vbe3} -600 -740 0 0 0.2 0.2 {}
 T {operating points at rest (no photocurrent), min < tt < max over ss_cold, tt, ff_hot, extracted layout:
-signoff sim signoff/autia13.toml op --corner tt,ss_cold,ff_hot, commit OPCOMMIT} -600 -710 0 0 0.2 0.2 {layer=8}
+signoff sim signoff/autia13.toml op --corner tt,ss_cold,ff_hot, commit 99bb1c6} -600 -710 0 0 0.2 0.2 {layer=8}
 
 C {iopin.sym} -280 -600 0 1 {name=p8 lab=vcc}
 N -280 -600 -160 -600 {lab=vcc}

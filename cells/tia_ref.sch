@@ -9,7 +9,7 @@ T {colr, filtered, is the post-amp's reference colref. The tracking generator ma
 (0.4 mA per emitter, 0.1 V of emitter degeneration) whose current follows vcc - col level:
 I_t = (vcc - V_t)/Rt, V_t = Vbe(QTA) + Vbe(QTB) + 0.1 V ~ col level} -600 -780 0 0 0.2 0.2 {}
 T {operating points at rest (no photocurrent), min < tt < max over ss_cold, tt, ff_hot, from the schematic:
-signoff sim signoff/autia13.toml op --corner tt,ss_cold,ff_hot, commit OPCOMMIT} -600 -700 0 0 0.2 0.2 {layer=8}
+signoff sim signoff/autia13.toml op --corner tt,ss_cold,ff_hot, commit 99bb1c6} -600 -700 0 0 0.2 0.2 {layer=8}
 
 C {iopin.sym} -280 -600 0 1 {name=p5 lab=vcc}
 N -280 -600 -160 -600 {lab=vcc}
