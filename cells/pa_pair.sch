@@ -57,8 +57,8 @@ C {lab_wire.sym} 300 -110 0 0 {name=l13 lab=t}
 T {0.626 < 0.705 < 0.77 V} 250 -100 0 0 0.2 0.2 {layer=8}
 
 C {sg13g2_pr/npn13G2.sym} 380 -60 0 0 {name=QT model=npn13G2 Nx=12 spiceprefix=X}
-T {tail: 12 units of vtrk, 5 mA at tt} 440 -90 0 0 0.2 0.2 {}
-T {3.46 < 4.98 < 6.96 mA} 440 -70 0 0 0.2 0.2 {layer=8}
+T {tail: 12 units of vtrk, 5 mA at tt} 700 -90 0 0 0.2 0.2 {}
+T {3.46 < 4.98 < 6.96 mA} 700 -70 0 0 0.2 0.2 {layer=8}
 N 400 -110 400 -90 {lab=t}
 C {lab_pin.sym} 400 -60 0 1 {name=l14 lab=gnd}
 N 400 -30 400 -10 {lab=et}
@@ -66,7 +66,7 @@ C {lab_wire.sym} 400 -20 3 0 {name=l15 lab=et}
 T {0.0786 < 0.104 < 0.133 V} 410 -25 0 0 0.2 0.2 {layer=8}
 
 C {sg13g2_pr/rppd.sym} 400 20 0 0 {name=RET model=rppd body=gnd spiceprefix=X w=24u l=1.66u b=0 m=1}
-T {20.8 ohm = 250/12} 440 10 0 0 0.2 0.2 {}
+T {20.8 ohm = 250/12} 700 10 0 0 0.2 0.2 {}
 N 400 50 400 80 {lab=gnd}
 C {lab_pin.sym} 400 80 0 1 {name=l16 lab=gnd}
 

@@ -79,7 +79,7 @@ T {snubber, 80 ohm + 70 fF: damps the
 antiresonance of the inductor with
 the input node (30 to 50 GHz), where
 the loop gain at full reduction
-rises past 1 a second time} -20 -200 0 0 0.2 0.2 {}
+rises past 1 a second time} -420 -200 0 0 0.2 0.2 {}
 N -40 -140 -40 -110 {lab=sn}
 C {lab_wire.sym} -40 -125 3 0 {name=l48 lab=sn}
 C {sg13g2_pr/cap_cmim.sym} -40 -80 0 0 {name=CSN model=cap_cmim w=6.8u l=6.8u m=1 spiceprefix=X}

@@ -354,9 +354,14 @@ otherwise.
    * - L6
      - No check here measures current density in the wires (electromigration).
      - medium
-     - Not checked by a tool. The strap widths were chosen by hand for about 1.5 mA/um or less, with
-       four or more via cuts where a pair unit carries 1.2 mA.
-     - Not covered.
+     - Not checked by a tool. Every wire and via that carries DC is sized by hand for the
+       process specification's limits at ff_hot (1 mA/um on Metal1, 2 mA/um above, 0.4 mA a via
+       cut). The redrawn tia first had Rc's 4.0 mA on a 0.24 um Metal1 line and MP2's 1.9 mA
+       through one via cut (design notes, item 29). Two items stay over: Rc's generated heads
+       (11 contacts, 3.3 mA, for 4.0 mA at ff_hot and 2.9 mA at tt), and tia's 2.5 um vcc and gnd
+       straps, which the level above must feed along their length.
+     - Read in the layout scripts and measured on the GDS (design notes, item 29). Not covered
+       by a check.
    * - L7
      - Rd's guard ring in pa_pair reaches gnd only through the substrate, because every metal path
        out of it would cross a signal stub.
@@ -442,9 +447,10 @@ Review of the behavioural model
        the photodiode's series resistance and the post-amplifier, but not Rc, Re1, the cascode or
        the PMOS that feeds Q1's collector.
      - medium
-     - Not changed. The noise row is judged on the transistors. The model's dynamic range is
-       about 1.2 dB optimistic for it.
-     - model bench (its log prints the noise floor) and noise at every corner.
+     - The model holds every device group above 1 pA/rtHz, each taken from a .noise of the stage
+       with the loop broken, grouped by device (design notes, item 27). It reads 1.2 % low at tt
+       on the extracted core (11.62 against 11.75 pA/rtHz).
+     - model bench at every corner, which prints both figures and their difference.
    * - M2
      - The model's distortion comes from static transfer curves only, so its THD at 500 uA
        peak-to-peak is 0.15 % against 0.68 % on the transistors at tt.
@@ -465,9 +471,9 @@ Review of the behavioural model
        the outputs' peaks against the threshold, and the transistors' detector also responds to
        how long the signal stays at its peaks (design review D5).
      - medium
-     - Not changed. The model's RLM and eye at 500 uApp are those of full gain, which is the
-       harder case for compression. The transistors' eye and symbol errors are judged on their
-       own rows.
+     - Not changed in the model. With the gain plan of Rf = 0.6 kohm the transistors' gain
+       control also stays at full gain for the PAM4 record (vagc settles at 0.12 to 0.14 V), so
+       the two now agree.
      - doc/model_records.md (Mg + Rs column) and the pam4 bench's log.
    * - M5
      - The venv's stamp file did not depend on the Makefile, so an existing build/venv did not

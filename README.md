@@ -43,58 +43,62 @@ post-amplifier.
 
 Every whole-circuit figure below is simulated with the drawn core (tia and pa_pair) extracted
 from its layout, capacitance only, and the other blocks from their schematics. The figures come
-from the `signoff run` of `signoff/autia13.toml` and `signoff/core.toml` that `.ci/run` made on a
-clean clone of commit 83760c7, the run that the datasheet (`doc/datasheet.md`) also quotes.
-Offset is the worst of 30 mismatch samples at each corner. Open rows stand in `signoff/pending`,
-which CI prints. signoff's own table says "on the schematic" for these rows, because the blocks
-outside the core have no layout.
+from `signoff run signoff/autia13.toml` and `signoff run signoff/core.toml` on commit 99bb1c6,
+which the datasheet (`doc/datasheet.md`) also quotes. Offset is the worst of 30 mismatch samples
+at each corner. signoff's own table says "on the schematic" for these rows, because the blocks
+outside the core have no layout. The rows at the four crossing corners are in `doc/crossings.md`.
 
-| row | limit | tt | ss_cold | ff_hot | source | status |
-|---|---|---|---|---|---|---|
-| Zt at 100 MHz, full gain (dBohm) | >= 50 | 57.38 | 57.45 | 57.17 | extracted core | met |
-| -3 dB bandwidth, full gain (GHz) | >= 7 | 9.33 | 8.13 | 10.62 | extracted core | met |
-| core_bw, core.toml (GHz) | >= 7 | 9.33 | 8.13 | 10.62 | extracted core | met |
-| peaking, full gain (dB) | <= 2 | 0.07 | 0.06 | 0.08 | extracted core | met |
-| peaking, fully reduced gain (dB) | <= 2 | 1.31 | 1.40 | 1.25 | extracted core | met |
-| input-referred noise, 0.1 to 7 GHz (pA/rtHz) | <= 20 | 11.0 | 9.9 | 12.2 | extracted core | met |
-| THD, 1 GHz, 500 uApp on 250 uA (%) | <= 5 | 0.68 | 1.36 | 0.50 | extracted core | met |
-| output offset, 30 samples (mV) | <= 10 | 4.1 | 4.0 | 4.2 | extracted core | met |
-| supply power (mW) | <= 75 | 52.9 | | | extracted core | met |
-| HBT Vce, largest (V) | <= 1.5 | 1.70 | 2.20 | 1.61 | extracted core | missed: step of the average current |
-| PAM4 eye at 25 Gb/s (%) | >= 50 | 95.6 | | | extracted core | met |
-| PAM4 symbol errors | 0 | 0 | 0 | 0 | extracted core | met |
-| TIA loop phase margin (deg) | >= 45 | 77.1 | 70.9 | 83.8 | extracted core | met |
-| offset loop phase margin (deg) | >= 60 | 83.8 | 84.7 | 82.7 | extracted core | met |
-| integrator amplifier phase margin (deg) | >= 45 | 69.0 | 69.7 | 66.8 | extracted core | met |
-| gain-control loop phase margin (deg) | >= 60 | 86.6 | 85.3 | 87.9 | extracted core | met |
-| start-up after a 10 us ramp (us) | <= 20 | 1.1 | 4.6 | 0.0 | extracted core | met |
-| model bandwidth error (%) | <= 10 | 0.43 | 1.73 | 0.44 | model against extracted core | met |
-| dynamic range (dB), stretch | >= 40 | 60.3 | 58.8 | 59.5 | model | met |
-| RLM at 500 uApp, stretch | >= 0.95 | 0.991 | 0.985 | 0.996 | model | met |
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| Zt at 100 MHz, full gain (dBohm) | >= 50 | 55.63 | 55.47 | 55.63 | extracted core |
+| -3 dB bandwidth, full gain (GHz) | >= 7 | 11.68 | 10.03 | 13.39 | extracted core |
+| core_bw, core.toml (GHz) | >= 7 | 11.68 | 10.03 | 13.39 | extracted core |
+| peaking, full gain (dB) | <= 2 | 0.21 | 0.13 | 0.33 | extracted core |
+| peaking, fully reduced gain (dB) | <= 2 | 1.37 | 1.34 | 1.42 | extracted core |
+| input-referred noise, 0.1 to 7 GHz (pA/rtHz) | <= 20 | 11.8 | 11.1 | 12.6 | extracted core |
+| THD, 1 GHz, 500 uApp on 250 uA (%) | <= 5 | 0.33 | 0.73 | 0.41 | extracted core |
+| output offset, 30 samples (mV) | <= 10 | 4.9 | 4.9 | 5.0 | extracted core |
+| supply power (mW) | <= 75 | 52.8 | | | extracted core |
+| HBT Vce, largest (V) | <= 1.5 | 1.38 | 1.37 | 1.30 | extracted core |
+| PAM4 eye at 25 Gb/s (%) | >= 50 | 96.7 | | | extracted core |
+| PAM4 symbol errors | 0 | 0 | 0 | 0 | extracted core |
+| TIA loop phase margin, worst crossover (deg) | >= 45 | 79.3 | 73.5 | 61.8 | extracted core |
+| offset loop phase margin (deg) | >= 60 | 85.0 | 85.8 | 83.9 | extracted core |
+| integrator amplifier phase margin (deg) | >= 45 | 69.0 | 69.7 | 66.9 | extracted core |
+| gain-control loop phase margin (deg) | >= 60 | 84.5 | 82.9 | 86.3 | extracted core |
+| start-up after a 10 us ramp (us) | <= 20 | 2.0 | 6.3 | 0.0 | extracted core |
+| model bandwidth error (%) | <= 10 | 0.02 | 0.28 | 0.24 | model against extracted core |
+| dynamic range (dB), stretch | >= 40 | 60.0 | 58.5 | 57.7 | model |
+| RLM at 500 uApp, stretch | >= 0.95 | 0.989 | 0.977 | 0.988 | model |
 
-The PAM4 eye is 89.4 % at ss_cold and 95.1 % at ff_hot. The Vce row fails only in the step of the
-average current: a 0 to 500 uA step puts the whole step through Rf until the offset loop catches
-up. The DC range and the 500 uApp signal stay at 1.35 V or below. `doc/design-notes.md` (item 5)
-records four attempts to bound the step, and `doc/design_review.rst` the review that stopped the
-fourth. The same rows at the four crossing corners are in `doc/crossings.md`, where only the Vce
-row fails too. The model's long PRBS15 records are in `doc/model_records.md`.
+Every row is met. The PAM4 eye is 95.9 % at ss_cold and 93.0 % at ff_hot. The largest HBT Vce is
+QA's (Q3's at ss_cold) when light comes on already carrying 500 uApp, a case that the vce bench
+runs beside the plain step of the average. The model's average input-referred noise is within
+1.2 % of the transistors' at tt. At the four crossing corners (`signoff run
+signoff/crossings.toml` on commit b62a44b, the same circuit) every row holds too: the largest Vce
+is 1.46 V (QA, ss_hot_high_supply, light on), Zt is 53.6 dBohm or more, the bandwidth 10.5 GHz or
+more, the reduced-gain peaking 1.55 dB or less and the noise 13.3 pA/rtHz or less.
 
-Before the core was drawn, the schematic with estimated wire loads gave 9.97 / 8.78 / 11.21 GHz
-of bandwidth and 1.51 / 1.62 / 1.43 dB of reduced-gain peaking (CI run on commit cf89814). The
-drawn wires raised the reduced-gain peaking to 2.75 dB at ss_cold, and Rc was lowered from 355 to
-257 ohm to bring it back (design notes, item 13), which cost some bandwidth.
+The gain plan that bounds the step of the average current sets Rf at 0.6 kohm and makes up the
+transimpedance in a pair whose tail noise is common mode (`doc/architecture.md`, gain plan and
+step budget, and `doc/design_review.rst`, review of the gain plan). Before it, with Rf at
+1.2 kohm, the step took an HBT to 2.20 V at ss_cold. The input-referred noise by device at tt
+is in the datasheet. On the schematic alone, before the two cells were redrawn, the same circuit
+gave 11.49 / 9.83 / 13.19 GHz of bandwidth and 0.93 / 0.82 / 1.05 dB of reduced-gain peaking
+(`signoff sim signoff/autia13.toml ... --schematic` on the netlists of commit 99bb1c6).
 
 ## Layout
 
 | cell | size (um) | DRC (kit's KLayout deck) | LVS | picture |
 |---|---|---|---|---|
-| tia | 76.3 x 30.8 | no violation | 17 devices, 9 ports match | `doc/layout_tia.png` |
-| pa_pair | 96.8 x 45.4 | no violation | 10 devices, 7 ports match | `doc/layout_pa_pair.png` |
+| tia | 76.3 x 30.8 | no violation | 18 devices, 10 ports match | `doc/layout_tia.png` |
+| pa_pair | 96.8 x 57.3 | no violation | 9 devices, 7 ports match | `doc/layout_pa_pair.png` |
 
-The results are from `signoff run signoff/core.toml` in the same CI run (SIGNOFF PASS). Antenna
+The results are from `signoff run signoff/core.toml` on commit 99bb1c6 (SIGNOFF PASS). Antenna
 and density rules are not run on these cells. Its planted layout fault, the pair's collector
-straps crossed (`tests/faults/pair_straps_crossed.patch`), is caught by LVS. The floorplans and
-the matching of each cell are described in `doc/architecture.md`.
+straps crossed (`tests/faults/pair_straps_crossed.patch`), is caught by LVS. The floorplans, the
+matching of each cell and the current densities of its wires are described in
+`doc/architecture.md`.
 
 ![tia](doc/layout_tia.png)
 

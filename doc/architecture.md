@@ -11,109 +11,178 @@ of 2.375 to 2.625 V.
 
 | cell | function | ports |
 |---|---|---|
-| tia | Q1 (npn13G2, Nx=4) in common emitter with cascode Q2, follower Q3 into fb, Rf = 1.2 kohm in two halves, Mg + Rs across Rf | in col fb vagc vcas ibn vtrk vcc gnd |
+| tia | Q1 (npn13G2, Nx=4) in common emitter with cascode Q2, follower Q3 into fb with its collector on vfc, Rf = 0.6 kohm in two halves, Mg + Rs across Rf, an 80 ohm and 70 fF snubber on the input | in col fb c3 vagc vcas ibn vtrk vcc gnd |
 | tia_ref | quarter-scale copy of tia without Rf, filtered to colref; makes vtrk | colref vcas ibn vtrk vcc gnd |
-| pa_pair | emitter-coupled pair QA (col) and QB (colref), Rd between the emitters, HBT tails on vtrk, loads from a common resistor | col colref op on vtrk vcc gnd |
-| pa_out | emitter followers into the 100 ohm load, HBT sinks on vtrk, one shared collector resistor | op on outp outn vtrk vcc gnd |
+| pa_pair | emitter-coupled pair QA (col) and QB (colref), one HBT tail on vtrk, 63 ohm degeneration in each emitter, loads from a common resistor | col colref op on vtrk vcc gnd |
+| pa_out | emitter followers into the 100 ohm load, HBT sinks on vtrk, one shared collector resistor that also carries tia's Q3 | op on outp outn vfc vtrk vcc gnd |
 | agc | peak detector on outp/outn against a replica threshold, amplifier driving vagc up to vmax | outp outn vagc ibn vref vmax vcc gnd |
 | dcoc | Miller integrator on outp - outn driving the input sink, rppd pedestal into in | outp outn in ibn vcc gnd |
 | bias | PTAT lines ibn and vref, the cascode line vcas, the vagc ceiling vmax | ibn vcas vref vmax vcc gnd |
 
 The core (tia and pa_pair) is the part that is drawn. The peaking inductor stays outside it.
 
+## Gain plan
+
+A step of the average current is far faster than the offset loop, so the whole step first flows
+in Rf and moves fb and col by the step times Rf until the loop catches up (0.3 us at tt). Rf is
+therefore 0.6 kohm, so a 500 uA step moves them by 0.3 V, and light that comes on already
+carrying 500 uApp moves them by up to 0.45 V. The transimpedance that the smaller Rf loses is
+made up in the pair, whose gain (op - on)/col is about 1.45: Zt is 55.5 dBohm at 100 MHz.
+
+The post-amplifier's noise is referred to the input through the TIA's transimpedance, so a smaller
+Rf makes it count twice as much. The pair therefore has one tail, whose noise is common mode, and
+63 ohm of degeneration in each emitter, which with re sets both the gain and a linear range of
+about 0.37 V at tt (2 Ic (Re + re)). With split tails and the degeneration between the emitters,
+each tail and its emitter resistor put 5.6 and 6.2 pA/rtHz into the output at Rf = 0.6 kohm.
+
+Mg is 24 um wide and Rs 200 ohm, half the impedance of bias's replica (12 um and 400 ohm) at the
+same gate drive, so the fully reduced Rf_eff is Rf/2.5 at the vmax ceiling. At 500 uApp the
+output is about 300 mVpp, below the gain control's threshold, so the THD row is measured at full
+gain.
+
+At fully reduced gain the TIA loop gain falls below 1 near 15 GHz and rises above it again from
+about 20 to 50 GHz, where the inductor and the photodiode leave the input node with its own
+capacitance. The snubber on the input node (80 ohm rppd and 70 fF cap_cmim to ground) damps that
+antiresonance. stab_tia takes the worst margin over every crossover.
+
 ## Drawn core
 
 tia and pa_pair are drawn in Magic, each by one Tcl script in `layout/`. The HBTs are the kit's
 npn13G2 cell, which has one emitter, so a device with Nx emitters is drawn as Nx cells in
 parallel. LVS merges them back into the schematic's device. MOS devices, poly resistors and the
-MIM capacitor come from Magic's generators for the kit. Magic leaves EXTBlock off its poly
+MIM capacitors come from Magic's generators for the kit. Magic leaves EXTBlock off its poly
 resistors, so `layout/extblock.py` adds it to the GDS.
 
 | cell | size (um) | matching |
 |---|---|---|
-| tia | 76.3 x 30.8 | Rf's halves side by side with Mg, Rs and the bootstrap capacitor at their midpoint; Re1 straight under Q1 into the gnd strap |
-| pa_pair | 96.8 x 45.4 | QA and QB common-centroid (A B B A) between dummies; the tails interdigitated (A B B A A B B A A B B A) between dummies, with their emitter resistors matched; Rd centred between the pair; the loads side by side |
+| tia | 76.3 x 30.8 | Rf's halves side by side with Mg, Rs and the bootstrap capacitor at their midpoint; Re1 straight under Q1 into the gnd strap; the snubber at the in pin |
+| pa_pair | 96.8 x 57.3 | QA and QB common-centroid (A B B A) between dummies; REA and REB each drawn as two halves placed A B B A under the pair, every emitter on its own half and all four tail ends on one track; the tail's 12 units in one row between dummies, centred on that track; the loads side by side under RCM |
 
 Both cells have vcc along the top and gnd along the bottom as wide straps. In tia, in, vcas and
-ibn are on the left edge, col and vtrk on the right edge toward pa_pair, and vagc on the top edge.
-fb is labelled inside the cell, because nothing outside it connects there. In pa_pair, col, colref
-and vtrk are on the left edge and op and on on the right edge toward pa_out.
+ibn are on the left edge, col, c3 and vtrk on the right edge toward pa_pair and pa_out, and vagc
+on the top edge. fb is labelled inside the cell, because nothing outside it connects there. In
+pa_pair, col, colref and vtrk are on the left edge and op and on, of equal length and width, on
+the right edge toward pa_out. Wires and vias that carry DC are sized for the kit's current
+densities at ff_hot (1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 0.4 mA a via cut), with two
+exceptions: Rc's generated heads have 11 contacts (3.3 mA at 0.3 mA a contact) for 4.0 mA at
+ff_hot (2.9 mA at tt), and the 2.5 um vcc and gnd straps of tia must be fed along their length
+from above by the level that places the cell.
 
 Extracted wire capacitance on the fast nets, in fF, from `signoff extract signoff/core.toml tia
-pa_pair` (capacitance only) on the layouts that the scripts in this commit draw:
+pa_pair` (capacitance only) on the layouts of commit 99bb1c6:
 
 | net | to gnd | all wire capacitance |
 |---|---|---|
-| tia in | 3.9 | 5.8 |
-| tia col | 5.0 | 8.3 |
-| tia fb | 5.6 | 11.6 |
-| tia cn | 5.3 | 17.1 |
-| tia mid | 3.0 | 6.6 |
-| pa_pair col | 2.5 | 11.9 |
-| pa_pair op, on | 4.4, 4.7 | 9.3, 9.5 |
+| tia in | 4.3 | 6.6 |
+| tia col | 6.0 | 9.7 |
+| tia fb | 5.4 | 13.4 |
+| tia cn | 5.4 | 18.4 |
+| tia mid | 4.2 | 9.8 |
+| tia c3 | 4.1 | 5.5 |
+| pa_pair col, colref | 3.0, 3.3 | 7.3, 6.3 |
+| pa_pair op, on | 5.6, 5.9 | 9.3, 9.6 |
+| pa_pair t (tail) | 18.1 | 22.5 |
 
-The wires of the drawn core raise the gain peaking at fully reduced gain. Rc was lowered from
-355 ohm to 257 ohm to keep it under 2 dB at every corner (design notes, item 13), and tia_ref's
-load was scaled with it.
+In all, tia has 123 fF and pa_pair 159 fF of wire capacitance. The drawn pair costs 0.2 to 0.4 GHz
+of bandwidth, almost all of it from the load on op and on.
 
 ## DC ladder
 
 Node voltages at rest with no photocurrent, from the op bench (`signoff sim signoff/autia13.toml op
---corner tt,ss_cold,ff_hot` at commit 546c4bc, a `.op` of the whole circuit with the core
+--corner tt,ss_cold,ff_hot` at commit 99bb1c6, a `.op` of the whole circuit with the core
 extracted).
 
 | node | ss_cold | tt | ff_hot |
 |---|---|---|---|
 | in, fb | 0.94 | 0.92 | 0.89 |
 | col, colref | 1.81 | 1.75 | 1.68 |
-| c3 (Q3 collector) | 1.86 | 1.82 | 1.75 |
-| op, on, vfc (pair and follower collectors) | 1.78 | 1.71 | 1.62 |
-| outp, outn | 0.88 | 0.84 | 0.79 |
+| vl (the pair's common load) | 1.91 | 1.89 | 1.84 |
+| vfc (Q3 and follower collectors) | 1.78 | 1.71 | 1.62 |
+| op, on | 1.66 | 1.56 | 1.43 |
+| outp, outn | 0.76 | 0.69 | 0.60 |
 | ea, eb (pair emitters) | 0.89 | 0.86 | 0.83 |
+| t (pair tail) | 0.77 | 0.70 | 0.63 |
 
-Every HBT must stay within 1.5 V of Vce through three cases: the DC range of 0 to 500 uA
-average, a 500 uA peak-to-peak signal before the gain control acts, and a step of the average
-current between 0 and 500 uA in either direction. The first two hold at every corner. The step is
-not met yet (see below).
+## Step budget
 
-| device | Vce at rest | moves with a fall X of col |
-|---|---|---|
-| QA (pair, col side) | 0.81 to 0.91 V | +1.5 X (emitter follows col, collector rises by the pair's gain) |
-| Q3 (follower) | 0.89 to 0.94 V | +X, plus Rc3 times the step current that leaves Q3 |
-| QOP, QON (output followers) | 0.83 to 0.90 V (their Vbe) | +0.5 X (emitter follows on or op only) |
-| Q1 | 1.01 to 1.16 V | held by the cascode, until col reaches vcc |
+Every HBT must stay within 1.5 V of Vce through the DC range of 0 to 500 uA average, a 500 uA
+peak-to-peak signal before the gain control acts, a step of the average current between 0 and
+500 uA in either direction, and the same step carrying a 500 uA peak-to-peak square at 1 GHz
+(light that comes on or goes off with its modulation). X is fb's fall: 0.26 to 0.33 V in the plain
+step and 0.39 to 0.49 V with the modulation, over the three corners and the four crossings.
+
+| device | Vce at rest (ff_hot to ss_cold) | moves with a fall X of fb | worst case |
+|---|---|---|---|
+| QA (pair, col side) | 0.60 to 0.78 V | +1.6 X (emitter follows col, collector rises by half the pair's gain, then the pair switches) | light on |
+| Q3 (follower) | 0.73 to 0.84 V | +1.15 X (its 0.5 mA of step current moves vfc by 43 mV) | light on |
+| QOP, QON (output followers) | 0.97 to 1.07 V | +0.6 X | light on |
+| QB, QT (pair, tail) | 0.49 to 0.77 V | fall slightly, rise in the falling step | falling step |
+| Q2, Q3S | 0.64, 0.76 to 0.86 V | rise by about X in the falling step | falling step |
+| Q1 | 1.0 to 1.1 V | held by the cascode | |
+
+Worst Vce in each case on the extracted core (rest / plain step / light on / lowest in any step,
+in V), from the vce bench of the signoff runs of `signoff/autia13.toml` on commit 99bb1c6 and of
+`signoff/crossings.toml` on commit b62a44b (the same circuit):
+
+| corner | Q3 | QA | QOP | Q2 | Q3S |
+|---|---|---|---|---|---|
+| tt | 0.79 / 1.13 / 1.29 / 0.46 | 0.70 / 1.20 / 1.38 / 0.26 | 1.02 / 1.20 / 1.26 / 0.83 | 0.64 / 0.91 / 0.64 / 0.21 | 0.81 / 1.09 / 0.81 / 0.37 |
+| ss_cold | 0.84 / 1.20 / 1.37 / 0.49 | 0.77 / 1.27 / 1.34 / 0.29 | 1.02 / 1.16 / 1.22 / 0.82 | 0.63 / 0.91 / 0.63 / 0.17 | 0.86 / 1.15 / 0.86 / 0.39 |
+| ff_hot | 0.73 / 1.04 / 1.19 / 0.42 | 0.60 / 1.08 / 1.30 / 0.23 | 1.02 / 1.20 / 1.28 / 0.84 | 0.64 / 0.89 / 0.69 / 0.24 | 0.76 / 1.01 / 0.80 / 0.35 |
+| ss_cold_fast_passives | 0.84 / 1.14 / 1.28 / 0.54 | 0.78 / 1.20 / 1.33 / 0.36 | 1.02 / 1.17 / 1.21 / 0.86 | 0.65 / 0.88 / 0.65 / 0.26 | 0.87 / 1.12 / 0.87 / 0.48 |
+| ff_hot_low_supply | 0.72 / 1.02 / 1.17 / 0.41 | 0.62 / 1.09 / 1.27 / 0.23 | 0.97 / 1.13 / 1.19 / 0.79 | 0.60 / 0.84 / 0.63 / 0.20 | 0.76 / 1.02 / 0.80 / 0.36 |
+| ss_hot_high_supply | 0.83 / 1.19 / 1.37 / 0.47 | 0.71 / 1.27 / 1.46 / 0.27 | 1.03 / 1.21 / 1.28 / 0.83 | 0.65 / 0.94 / 0.65 / 0.21 | 0.78 / 1.08 / 0.78 / 0.31 |
+| ff_cold_slow_passives | 0.81 / 1.17 / 1.35 / 0.44 | 0.68 / 1.26 / 1.45 / 0.21 | 1.07 / 1.26 / 1.34 / 0.84 | 0.65 / 0.94 / 0.65 / 0.18 | 0.82 / 1.12 / 0.82 / 0.34 |
+
+QA, Q2 and Q3S saturate for a moment when the light goes off (their lowest Vce is 0.2 to 0.4 V),
+which costs nothing once the offset loop has caught up. QA's rest Vce is set low (RCM is 123 ohm)
+to leave room for the light-on case, so at ff_hot QA comes within 0.2 V of saturation at the
+peaks of a 500 uApp signal, and THD there is 0.4 % instead of 0.2 %.
+
+## Noise budget
+
+Input-referred noise by device at tt, integrated over 0.1 to 7 GHz at full gain, in pA/rtHz, from
+the noise bench of the signoff run of commit 99bb1c6 (extracted core). The shares add in
+quadrature to the total.
+
+| contributor | pA/rtHz |
+|---|---|
+| Q1 (base resistance, base and collector shot noise) | 6.1 |
+| Rf, both halves | 4.9 |
+| offset-loop sink: QS 2.4 and its emitter resistor 3.3 | 4.1 |
+| pa_pair: QA and QB 2.1 each, loads 1.8 each, degeneration 1.8 each | 4.7 |
+| photodiode series resistance (bench) | 3.5 |
+| Re1 | 2.8 |
+| snubber resistor | 2.1 |
+| output followers | 1.5 |
+| Rc | 1.5 |
+| Q3 | 1.4 |
+| MP2 (Q1's current source) | 1.4 |
+| pedestal | 1.0 |
+| inductor series resistance | 1.0 |
+| the other devices together | 1.7 |
+| total | 11.8 |
 
 ## Post-amplifier levels
 
-The pair's loads hang from a common 27 ohm rppd, which lowers op and on by 0.15 V without
-changing the gain, so QA rests at 0.81 to 0.91 V of Vce.
+The pair's loads hang from a common 123 ohm rppd, which sets op and on so that QA rests at 0.60
+to 0.77 V of Vce without changing the gain. The tail is twelve units of vtrk (5 mA at tt), so the
+load drop tracks the vcc - col level as before.
 
-The output followers are biased by npn13G2 sinks on vtrk at 1.5 times the pair's tail current, and
-both collectors share one 97 ohm rppd to vcc with a 0.6 pF cap_cmim to ground. The differential
-current into the 100 ohm load leaves the sum of the two follower currents unchanged, so the
-shared collector does not move with the signal. Its drop equals the pair's load drop, because
-both are set by the same tail current, so each follower's Vce is its own Vbe at every corner. The
-first cut had a separate resistor in each collector, which moved each collector by the full load
-current and took QON to 1.60 V at 2.625 V with a 500 uApp signal.
+The output followers are biased by npn13G2 sinks on vtrk at 1.5 times the pair's tail current,
+and both collectors share one 86 ohm rppd to vcc with a 0.6 pF cap_cmim to ground. That resistor
+also carries tia's Q3 (1.7 mA at tt), whose collector sits on vfc. The differential current into
+the 100 ohm load leaves the sum of the two follower currents unchanged, so vfc does not move with
+the signal, and a 0.5 mA step of Q3's current moves it by 43 mV. vfc rests 0.15 V above op, so
+each follower's Vce is 1.02 V and Q3's 0.73 to 0.84 V. The first cut had a separate resistor in
+each follower's collector, which moved each collector by the full load current and took QON to
+1.60 V at 2.625 V with a 500 uApp signal.
 
 ## Offset loop range
 
 The offset loop must null the mismatch of pa_pair and of the tia/tia_ref pairing, which it pays
 as current through Rf. At no photocurrent only the pedestal can push current through Rf in the
 direction that the sink cannot. The pedestal (15.6 kohm rppd from vcc into in, 100 uA at tt)
-covers about 100 mV at col at 2.375 V, against a spread of the pairing offsets (replica minus
-pair) of 27 mV, one standard deviation over 30 mismatch samples at tt. The offset bench prints
-both pairing figures for each sample.
-
-## Step of the average current
-
-A step of the average current is far faster than the offset loop, so the whole step first flows
-in Rf and moves fb and col by 0.6 V until the loop catches up (0.3 us at tt). A rising step takes
-Q3 and QA over 1.5 V. A falling step at ss_cold takes col to the supply, Q2 turns off and Q1
-reaches 2.2 V. Bounding the excursion needs a clamp across Rf that stays off at the largest
-normal signal, and at 500 uApp the signal already swings fb by about ±0.3 V at full gain. Clamps
-with a threshold near 0.3 V, and a gain plan that settles 500 uApp with more gain reduction, were
-tried and reviewed (the review table, section on the input clamps). They held every Vce below
-1.52 V in the step, but they conducted at the settled signal, so THD reached 5.6 % with one
-standard deviation of pairing offset, and the lower detector threshold slowed the gain control's
-start-up past its limit. That change is not built, and the row stays open.
+covers about 50 mV at col at 2.375 V with Rf = 0.6 kohm, against pairing offsets (replica minus
+pair) of 14 to 18 mV, one standard deviation over 30 mismatch samples at each corner, and 39 mV
+at most. The offset bench prints both pairing figures for each sample.

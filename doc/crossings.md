@@ -33,19 +33,19 @@ schematics. signoff's status reads "on the schematic" while any simulated block 
 
 | Row | Limit | Unit | ss_cold_fast_passives | ff_hot_low_supply | ss_hot_high_supply | ff_cold_slow_passives | Status |
 |---|---|---|---|---|---|---|---|
-| zt_100mhz | >= 50 | dBohm | 55.77 | 56.82 | 57.54 | 58.96 | met on the schematic |
-| bw_3db | >= 7 | GHz | 8.762 | 10.16 | 8.599 | 9.809 | met on the schematic |
-| peaking_full | <= 2 | dB | 0.07034 | 0.07314 | 0.08922 | 0.06889 | met on the schematic |
-| peaking_reduced | <= 2 | dB | 1.158 | 1.173 | 1.613 | 1.305 | met on the schematic |
-| noise_avg | <= 20 | pA/rtHz | 10.84 | 11.99 | 12.01 | 9.558 | met on the schematic |
-| offset | <= 10 | mV | 0.01635 | 0.03169 | 0.04556 | 0.01209 | met on the schematic |
-| startup | <= 20 | us | 0.772 | 0 | 1.96 | 2.79 | met on the schematic |
-| vce_max | <= 1.5 | V | 1.634 | 1.558 | 1.806 | 1.798 | missed on the schematic |
+| zt_100mhz | >= 50 | dBohm | 53.57 | 55.1 | 55.78 | 57.64 | met on the schematic |
+| bw_3db | >= 7 | GHz | 11.36 | 12.98 | 10.49 | 11.9 | met on the schematic |
+| peaking_full | <= 2 | dB | 0.1618 | 0.2755 | 0.2715 | 0.1717 | met on the schematic |
+| peaking_reduced | <= 2 | dB | 1.34 | 1.381 | 1.551 | 1.218 | met on the schematic |
+| noise_avg | <= 20 | pA/rtHz | 11.67 | 12.57 | 13.33 | 10.09 | met on the schematic |
+| offset | <= 10 | mV | 0.01542 | 0.03256 | 0.05026 | 0.01095 | met on the schematic |
+| startup | <= 20 | us | 1.578 | 0 | 3.37 | 3.652 | met on the schematic |
+| vce_max | <= 1.5 | V | 1.331 | 1.268 | 1.462 | 1.455 | met on the schematic |
 
 Open rows stand in `signoff/pending`.
 
 ## Origin
 
 Written by `tools/crossings_table.py` after `make crossings` (`signoff run signoff/crossings.toml`),
-from signoff's `spec/values.csv` and `spec/table.md`. Commit 83760c7 with local changes, run of
-2026-12-23 01:23 UTC.
+from signoff's `spec/values.csv` and `spec/table.md`. Commit b62a44b, run of
+2026-12-23 07:41 UTC.

@@ -3,7 +3,7 @@
 autia13 is a linear transimpedance amplifier (TIA) front end in IHP SG13G2 for the receiver of a
 25 Gb/s PAM4 short-reach optical link. It takes the current of a 150 fF photodiode through a
 0.6 nH series peaking inductor and gives a differential voltage into 100 ohm and 100 fF a side.
-It has 57 dBohm of transimpedance and more than 8 GHz of bandwidth at full gain over its corners,
+It has 55.5 dBohm of transimpedance and 10 GHz or more of bandwidth at full gain over its corners,
 and it stays linear up to 500 uA peak-to-peak. It runs from one 2.5 V supply.
 
 The signal path is a cascoded common-emitter shunt-feedback HBT stage (tia) followed by a
@@ -34,7 +34,7 @@ A constant-gm bias cell with a start-up path feeds every block.
 | pin | direction | function |
 |---|---|---|
 | pd | input | photodiode anode, through the off-core peaking inductor to the TIA input |
-| outp, outn | output | differential output, about 0.84 V common mode at tt, into 100 ohm across and 100 fF a side |
+| outp, outn | output | differential output, about 0.69 V common mode at tt (0.60 to 0.76 V over the corners), into 100 ohm across and 100 fF a side |
 | vcc | supply | 2.375 to 2.625 V |
 | gnd | supply | ground and substrate |
 
@@ -58,48 +58,46 @@ transistors, best-case passives).
 
 Unless a row says otherwise, the figures are from the transistors with the drawn core (tia and
 pa_pair) extracted from its layout (capacitance only) and every other block from its schematic.
-They come from the `signoff run` of `signoff/autia13.toml` and `signoff/core.toml` that `.ci/run`
-made on a clean clone of commit 83760c7. Min and max are over the three corners, and typ is tt.
-Model figures come from the model bench of the same run (`model` in the source column). The limit
-column gives the specification's bound.
+They come from `signoff run signoff/autia13.toml` and `signoff run signoff/core.toml` on commit
+99bb1c6. Min and max are over the three corners, and typ is tt. Model figures come from the model
+bench of the same run (`model` in the source column). The limit column gives the specification's
+bound.
 
 | parameter | conditions | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
-| transimpedance | 100 MHz, full gain | 57.17 | 57.38 | 57.45 | dBohm | >= 50 | extracted core |
-| transimpedance | 100 MHz, fully reduced gain | 49.42 | 49.55 | 49.55 | dBohm | | extracted core |
-| -3 dB bandwidth | full gain | 8.13 | 9.33 | 10.62 | GHz | >= 7 | extracted core |
-| gain peaking | full gain | 0.06 | 0.07 | 0.08 | dB | <= 2 | extracted core |
-| gain peaking | fully reduced gain | 1.25 | 1.31 | 1.40 | dB | <= 2 | extracted core |
-| input-referred noise | average, 0.1 to 7 GHz, full gain | 9.9 | 11.0 | 12.2 | pA/rtHz | <= 20 | extracted core |
-| THD | 1 GHz, 500 uApp on 250 uA, gain control settled | 0.50 | 0.68 | 1.36 | % | <= 5 | extracted core |
-| output offset | after the offset loop, 0 to 500 uA, worst of 30 mismatch samples | 4.0 | 4.1 | 4.2 | mV | <= 10 | extracted core |
-| supply power | tt, worst of 0 and 500 uA | | 52.9 | | mW | <= 75 | extracted core |
-| supply current | at rest (op bench, commit 546c4bc) | 14.7 | 21.2 | 29.7 | mA | | extracted core |
-| largest HBT Vce | DC, 500 uApp signal, 0 <-> 500 uA steps | 1.61 | 1.70 | 2.20 | V | <= 1.5 | extracted core, missed |
-| largest HBT Vce | DC and the 500 uApp signal only | | | 1.35 | V | <= 1.5 | extracted core |
-| PAM4 eye opening | 25 Gb/s, 500 uApp on 250 uA, PRBS7 | 89.4 | 95.6 | 95.6 | % | >= 50 at tt | extracted core |
+| transimpedance | 100 MHz, full gain | 55.47 | 55.63 | 55.63 | dBohm | >= 50 | extracted core |
+| transimpedance | 100 MHz, fully reduced gain | 47.64 | 47.94 | 48.08 | dBohm | | extracted core |
+| -3 dB bandwidth | full gain | 10.03 | 11.68 | 13.39 | GHz | >= 7 | extracted core |
+| gain peaking | full gain | 0.13 | 0.21 | 0.33 | dB | <= 2 | extracted core |
+| gain peaking | fully reduced gain | 1.34 | 1.37 | 1.42 | dB | <= 2 | extracted core |
+| input-referred noise | average, 0.1 to 7 GHz, full gain | 11.1 | 11.8 | 12.6 | pA/rtHz | <= 20 | extracted core |
+| THD | 1 GHz, 500 uApp on 250 uA, gain control settled | 0.33 | 0.33 | 0.73 | % | <= 5 | extracted core |
+| output offset | after the offset loop, 0 to 500 uA, worst of 30 mismatch samples | 4.9 | 4.9 | 5.0 | mV | <= 10 | extracted core |
+| supply power | tt, worst of 0 and 500 uA | | 52.8 | | mW | <= 75 | extracted core |
+| supply current | at rest (op bench, commit 99bb1c6) | 14.6 | 21.1 | 29.6 | mA | | extracted core |
+| largest HBT Vce | DC, 500 uApp signal, 0 <-> 500 uA steps, with and without 500 uApp | 1.30 | 1.38 | 1.38 | V | <= 1.5 | extracted core |
+| PAM4 eye opening | 25 Gb/s, 500 uApp on 250 uA, PRBS7 | 93.0 | 96.7 | 96.7 | % | >= 50 at tt | extracted core |
 | PAM4 symbol errors | as above | 0 | 0 | 0 | | 0 | extracted core |
-| TIA loop phase margin | worst of full and reduced gain and the replica | 70.9 | 77.1 | 83.8 | deg | >= 45 | extracted core |
-| offset loop phase margin | 0 to 500 uA | 82.7 | 83.8 | 84.7 | deg | >= 60 | extracted core |
-| integrator amplifier phase margin | | 66.8 | 69.0 | 69.7 | deg | >= 45 | extracted core |
-| gain-control loop phase margin | over its control range | 85.3 | 86.6 | 87.9 | deg | >= 60 | extracted core |
-| start-up | after a 10 us supply ramp | 0.0 | 1.1 | 4.6 | us | <= 20 | extracted core |
-| model bandwidth error | against the transistors, same corner | 0.43 | 0.43 | 1.73 | % | <= 10 | model |
-| dynamic range | noise floor to 5 % THD | 58.8 | 60.3 | 60.3 | dB | >= 40 (stretch) | model |
-| RLM | 500 uApp, PRBS13 | 0.985 | 0.991 | 0.996 | | >= 0.95 (stretch) | model |
+| TIA loop phase margin | worst crossover of full and reduced gain and the replica | 61.8 | 79.3 | 79.3 | deg | >= 45 | extracted core |
+| offset loop phase margin | 0 to 500 uA | 83.9 | 85.0 | 85.8 | deg | >= 60 | extracted core |
+| integrator amplifier phase margin | | 66.9 | 69.0 | 69.7 | deg | >= 45 | extracted core |
+| gain-control loop phase margin | over its control range | 82.9 | 84.5 | 86.3 | deg | >= 60 | extracted core |
+| start-up | after a 10 us supply ramp | 0.0 | 2.0 | 6.3 | us | <= 20 | extracted core |
+| model bandwidth error | against the transistors, same corner | 0.02 | 0.02 | 0.28 | % | <= 10 | model |
+| dynamic range | noise floor to 5 % THD | 57.7 | 60.0 | 60.0 | dB | >= 40 (stretch) | model |
+| RLM | 500 uApp, PRBS13 | 0.977 | 0.989 | 0.989 | | >= 0.95 (stretch) | model |
 
-The drawn core's own row, core_bw in `signoff/core.toml`, gives the same bandwidth (8.13, 9.33
-and 10.62 GHz). The supply current is from the op bench (`signoff sim signoff/autia13.toml op
---corner tt,ss_cold,ff_hot` at commit 546c4bc), which the schematics also quote. At 2.375 V
-(ss_cold) the 14.7 mA is 34.8 mW, and at 2.625 V (ff_hot) the 29.7 mA is 78.0 mW. The power row
-of the specification holds at the typical corner only.
+The drawn core's own row, core_bw in `signoff/core.toml`, gives the same bandwidth (10.03, 11.68
+and 13.39 GHz). The supply current is from the op bench (`signoff sim signoff/autia13.toml op
+--corner tt,ss_cold,ff_hot` at commit 99bb1c6), which the schematics also quote. At 2.375 V
+(ss_cold) the 14.6 mA is 34.8 mW, and at 2.625 V (ff_hot) the 29.6 mA is 77.7 mW. The power row
+of the specification holds at the typical corner only. At 500 uApp the differential output is
+about 300 mVpp, below the gain control's threshold, so the THD row is measured with Mg off.
 
 ## Transimpedance and noise
 
 The plots are drawn by `tools/datasheet_plots.py` and `benches/eye_plot.py` (`make
-datasheet-plots`) from `signoff sim signoff/autia13.toml ac ac_min noise pam4 model --corner
-tt,ss_cold,ff_hot` at commit 83760c7, whose figures equal those of the CI run above, and from the
-settle run below.
+datasheet-plots`) from the signoff run of commit 99bb1c6 above and from the settle run below.
 
 ![transimpedance](plots/zt.png)
 
@@ -109,21 +107,43 @@ Transimpedance at full gain (solid) and at fully reduced gain (dashed) at the th
 
 Input-referred noise density at full gain, the output noise over |Zt| at each frequency.
 
+The noise bench lists its five largest devices at each corner. The whole breakdown at tt, each
+device's integrated output noise over 0.1 to 7 GHz referred to the input the same way as the
+total, is:
+
+| contributor | pA/rtHz |
+|---|---|
+| Q1 (base resistance, base and collector shot noise) | 6.1 |
+| Rf, both halves | 4.9 |
+| pa_pair: QA and QB 2.1 each, loads 1.8 each, degeneration 1.8 each | 4.7 |
+| offset-loop sink: QS 2.4 and its emitter resistor 3.3 | 4.1 |
+| photodiode series resistance (bench) | 3.5 |
+| Re1 | 2.8 |
+| input snubber resistor | 2.1 |
+| output followers | 1.5 |
+| Rc | 1.5 |
+| Q3 | 1.4 |
+| MP2 (Q1's current source) | 1.4 |
+| pedestal | 1.0 |
+| inductor series resistance | 1.0 |
+| the other devices together | 1.7 |
+| total | 11.8 |
+
 ## Behavioural model
 
 The model (`autia13/model.py`) holds the photodiode and the peaking inductor as a two-port, the
-shunt-feedback stage with its amplifier's gain and poles, the gain-control resistance, the
-post-amplifier and the output followers. It also has the static compression of the stage and
-the pair, the gain control's equilibrium, and the noise of Rf, Mg and Rs, Q1's shot noise and
-base resistance, the photodiode's series resistance and the post-amplifier. Its parameters come
-from block simulations at each corner (`benches/model.py`), never from the whole circuit's
-response. Its bandwidth is within 1.7 % of the transistors' at every corner.
+input node with its snubber, the shunt-feedback stage with its amplifier's gain and poles, the
+gain-control resistance, the post-amplifier and the output followers. It also has the static
+compression of the stage and the pair, the gain control's equilibrium, and the noise of every
+device group above 1 pA/rtHz: Rf, Q1's resistances and shot noise, Re1, Q1's collector load, the
+offset loop's sink and pedestal, the rest of the input node (snubber, Q3 and its sink), the
+photodiode's series resistance and the post-amplifier. Its parameters come from block
+simulations at each corner (`benches/model.py`), never from the whole circuit's response. Its
+bandwidth is within 0.3 % of the transistors' at every corner, and its average input-referred
+noise within 1.2 % at tt (11.62 against 11.75 pA/rtHz), both on the run above.
 
-The model's noise reads 13 % low against the transistors, and its THD at 500 uApp reads 0.15 %
-against 0.68 % at tt, because it leaves out some of the stage's noise sources and all dynamic
-distortion. Its dynamic range is optimistic by that much. It also keeps the gain control at full
-gain for the PAM4 record, where the transistors' gain control reduces the gain (review table,
-M1 to M4).
+The model's THD at 500 uApp reads 0.18 % against 0.33 % at tt, because it leaves out all dynamic
+distortion, so its dynamic range is optimistic by that much (review table, M2).
 
 ![THD, model](plots/thd_model.png)
 
@@ -131,13 +151,13 @@ THD of a 1 GHz sine against its amplitude in the model, with the gain control at
 at the three corners (from the model parameters of the run above).
 
 The long records run in the model only, at tt: one period of PRBS15 (32767 PAM4 symbols at
-12.5 GBd) with seeded noise of the model's own output noise density (`make model-records` at
-commit 1510609, `doc/model_records.md`).
+12.5 GBd) with seeded noise of the model's own output noise density (`make model-records`,
+`doc/model_records.md`, which names its commit).
 
 | record | RLM | eye opening | symbol errors |
 |---|---|---|---|
-| 500 uApp on 250 uA | 0.991 | 88.1 % | 0 of 32750 |
-| sensitivity floor, 57.2 uApp | 0.998 | 5.3 % | 0 of 32750 |
+| 500 uApp on 250 uA | 0.989 | 84.5 % | 0 of 32750 |
+| sensitivity floor, 73.1 uApp | 0.998 | 4.5 % | 0 of 32750 |
 
 ![eye, model](model_eye.png)
 
@@ -154,21 +174,20 @@ Both loops are slow against the signal, so a user must plan for their settling.
 
 | behaviour | conditions | ss_cold | tt | ff_hot | unit |
 |---|---|---|---|---|---|
-| gain control: acquisition | 500 uApp tone at 100 MHz on 250 uA appears at full gain; to 90 % of vagc's rise | 37.9 | 53.2 | 2.3 | us |
-| gain control: vagc at the end of the run | 120 us | 1.78 | 0.46 | 0.17 | V |
-| offset loop: settling | average 0 -> 500 uA step, output within 10 mV | 2.38 | 1.35 | 0.72 | us |
-| offset loop: settling | average 500 -> 0 uA step, output within 10 mV | 2.60 | 1.52 | 0.83 | us |
+| gain control: acquisition | 500 uApp tone at 100 MHz on 250 uA appears at full gain; to 90 % of vagc's rise | 43.7 | 3.4 | 2.0 | us |
+| gain control: vagc at the end of the run | 120 us | 0.31 | 0.15 | 0.15 | V |
+| offset loop: settling | average 0 -> 500 uA step, output within 10 mV | 2.78 | 1.60 | 0.85 | us |
+| offset loop: settling | average 500 -> 0 uA step, output within 10 mV | 3.03 | 1.77 | 0.97 | us |
 
 These are from `make settle` (`signoff sim signoff/autia13.toml settle --corner
-tt,ss_cold,ff_hot`) at commit 83760c7. signoff runs no bench without a row, so this one is not part
+tt,ss_cold,ff_hot`) at commit b62a44b. signoff runs no bench without a row, so this one is not part
 of CI. The tone stands for the 1 GHz sine of the THD row, because the peak detector holds either
-and the slower tone lets the run take larger steps. vagc still moves by 2.3 mV over the last 10 us
-at tt (0.6 % of its rise), 0.1 mV at ss_cold and 0.25 mV at ff_hot. The gain control's
-equilibrium differs widely over the corners, from 0.17 V (Mg barely on) at ff_hot to 1.78 V at
-ss_cold. For the 25 Gb/s PAM4 record at tt it settles at 1.17 V, and for the 1 GHz sine of the THD
-row at 0.20 V (full gain). The gain control therefore acquires a new signal in tens of
-microseconds. Until then the output is larger than its settled level, up to the full-gain
-swing, and the offset loop settles within 2.6 us after a step of the average.
+and the slower tone lets the run take larger steps. vagc moves by 0.08 mV over the last 10 us at
+tt, 0.81 mV at ss_cold and 0.13 mV at ff_hot. With Rf at 0.6 kohm a 500 uApp signal gives about
+300 mVpp at the output, below the gain control's threshold, so vagc settles well below Mg's
+threshold at every corner (0.15 to 0.31 V), as it does for the 1 GHz sine of the THD row
+(0.10 to 0.13 V) and the 25 Gb/s PAM4 record (0.12 to 0.14 V). The gain control reduces the gain
+only for larger signals. The offset loop settles within 3.1 us after a step of the average.
 
 The plot shows the tt run: vagc after the tone appears, and the differential output through the
 two steps of the average current.
@@ -179,13 +198,15 @@ two steps of the average current.
 
 The core (tia with Mg, and pa_pair) is drawn in Magic and signed off by `signoff/core.toml`:
 no DRC violation in the kit's KLayout deck, an LVS match, and its capacitance extracted into every
-whole-circuit figure above. Antenna and density rules are not run on these cells, and no check
-here measures current density in the wires.
+whole-circuit figure above. Antenna and density rules are not run on these cells. No tool here
+measures current density in the wires; they are sized by hand for the process specification's
+limits at ff_hot, except Rc's generated heads (11 contacts for 4.0 mA at ff_hot) and tia's
+2.5 um vcc and gnd straps, which the level above must feed along their length.
 
 | cell | size (um) | devices | wire capacitance |
 |---|---|---|---|
-| tia | 76.3 x 30.8 | 17 | 111 fF |
-| pa_pair | 96.8 x 45.4 | 10, plus 4 shorted dummies | 139 fF |
+| tia | 76.3 x 30.8 | 18 | 123 fF |
+| pa_pair | 96.8 x 57.3 | 9, plus 4 shorted dummies | 159 fF |
 
 ![tia layout](layout_tia.png)
 
@@ -197,14 +218,9 @@ here measures current density in the wires.
 
 ## Open items
 
-One row of the specification is not met. The largest HBT Vce exceeds 1.5 V for up to 400 ns
-after a step of the average photocurrent between 0 and 500 uA. Such a step moves fb and col by
-about 0.6 V through Rf before the offset loop catches up. The worst devices are Q3 and QA in a
-rising step, and Q1 at ss_cold in a falling step, when col reaches the supply. The DC range and
-the 500 uApp signal stay at 1.35 V or below at every corner, and at 1.40 V or below at the four
-crossing corners (`doc/crossings.md`). Four attempts to bound the step are recorded in the
-design notes (item 5), and the review that stopped the fourth in the review table (C1 and C2).
-The row stays in `signoff/pending`.
+Every row of the specification is met at the three corners and at the four crossing corners
+(`doc/crossings.md`). pa_out, tia_ref and dcoc are simulated from their schematics. Their locked
+limits for a drawn layout wait in `signoff/` and stand in `signoff/pending`.
 
 Not checked by any tool here: antenna and density rules on the drawn cells, and current density
 in their wires.
