@@ -36,7 +36,8 @@ Review of the plan
      - A full-gain Q of 0.6 is out of reach at A = 20 to 30. The reduced-gain Q reaches 1.17
        (2.2 dB of peaking).
      - high
-     - A is about 12 and Rf is 1.2 kohm. Rf_eff at full reduction is about Rf/2.5.
+     - A is about 12 and Rf was 1.2 kohm (0.6 kohm since the gain plan, G1 to G10). Rf_eff at full
+       reduction is about Rf/2.5.
      - ac, ac_min (peaking at the ceiling) and stab_tia (reduced gain, 67 to 86 deg) at every
        corner.
    * - R3
@@ -57,10 +58,12 @@ Review of the plan
      - The post-amp pair goes over 1.5 V of Vce at ff_hot's peak, its tail is in triode, and it
        saturates at ss_cold.
      - high
-     - Split tails are npn13G2 sinks on the tracking line vtrk, with the degeneration Rd between
+     - (Since the gain plan the pair has one tail and split degeneration, G8.) Split tails are
+       npn13G2 sinks on the tracking line vtrk, with the degeneration Rd between
        the emitters. The load and Q3 collector drops carry currents that track vcc - 2Vbe (from
        tia_ref).
-     - vce at every corner: DC and the 500 uApp case hold. The step case fails (R7).
+     - vce at every corner: DC and the 500 uApp case hold, and since the gain plan the steps
+       too (R7).
    * - R6
      - Peak-detector followers cut off between peaks and see vcc - V_hold, 1.9 to 2.1 V.
      - medium
@@ -127,8 +130,9 @@ Second review of the plan
      - The DC ladder puts the pair near 1.75 V of Vce at ff_hot. The 0.6 V step of col is
        missing from the budget. The tracking current had no port.
      - high
-     - The tracking line vtrk is a port from tia_ref to tia and pa_pair. The step is open (R7).
-     - vce at every corner. Row vce_max is open.
+     - The tracking line vtrk is a port from tia_ref to tia and pa_pair. The step is bounded by
+       the gain plan (R7).
+     - vce at every corner. Row vce_max is met since the gain plan.
 
 Findings of the work
 --------------------
@@ -201,7 +205,8 @@ Findings of the work
      - The followers share one collector resistor with a cap_cmim, and HBT sinks on vtrk at 1.5
        times the pair's tail current bias them. The load's differential current leaves the shared
        node still, and its drop tracks the pair's load drop, so each follower's Vce is its Vbe.
-       The pair's loads hang from a common 27 ohm resistor, which lowers QA's rest Vce by 0.15 V.
+       The pair's loads hang from a common 27 ohm resistor, which lowers QA's rest Vce by 0.15 V
+       (123 ohm since the gain plan, G1).
      - vce at every corner and at the crossings (``make crossings``).
    * - S11
      - The worst offset sample at every corner (7.8 mV at tt) was the offset loop out of range at
@@ -337,7 +342,7 @@ otherwise.
      - medium
      - Each device is drawn as that many kit cells in parallel. signoff's LVS merges them into one
        device with Nx emitters, so the schematic keeps its devices and names.
-     - lvs of signoff/core.toml (tia 17 devices, pa_pair 10 devices).
+     - lvs of signoff/core.toml (tia 18 devices, pa_pair 9 devices, since the gain plan).
    * - L4
      - Magic extracts the body of every poly resistor as a net of its own, tied to nothing, so the
        wire capacitance to a body does not load the resistor's terminals (RG 4.4 fF, Rc 2.3 fF, the
@@ -551,15 +556,15 @@ Findings of the work on the gain plan
      - Fix, or the reason for none
      - Covered by
    * - G5
-     - stab_tia took the phase margin at the first frequency where |T| falls through 1. At fully
-       reduced gain |T| rises above 1 a second time between about 20 and 50 GHz, where the input
+     - stab_tia took the phase margin at the first frequency where \|T\| falls through 1. At fully
+       reduced gain \|T\| rises above 1 a second time between about 20 and 50 GHz, where the input
        node's capacitance resonates with the 0.6 nH inductor and the photodiode's 150 fF. The
        design on main had 40 deg there at ff_hot (schematic), where the bench printed 93.5 deg.
        With Rf = 0.6 kohm and no snubber the second crossover was at 53 to 56 GHz with 29 to
        38 deg.
      - high
      - The phase-margin code returns the worst margin over every crossover, falling or rising,
-       and refuses a sweep that ends with |T| at or above 1 (tests/test_meas.py has the cases,
+       and refuses a sweep that ends with \|T\| at or above 1 (tests/test_meas.py has the cases,
        with the worse crossover first and last). The 80 ohm and 70 fF snubber at the input node
        damps the resonance, at a cost of about 1.5 GHz of bandwidth at ss_cold. A capacitor on
        col did the same with 0.9 dB of peaking at full gain, and an R-C on col with 1.3 dB. A

@@ -44,7 +44,8 @@ post-amplifier.
 Every whole-circuit figure below is simulated with the drawn core (tia and pa_pair) extracted
 from its layout, capacitance only, and the other blocks from their schematics. The figures come
 from `signoff run signoff/autia13.toml` and `signoff run signoff/core.toml` on commit 99bb1c6,
-which the datasheet (`doc/datasheet.md`) also quotes. Offset is the worst of 30 mismatch samples
+which the datasheet (`doc/datasheet.md`) also quotes. `.ci/run` on a clean clone of commit 86b99cc
+(19 minutes) gave the same figures for all three configurations, each with SIGNOFF PASS. Offset is the worst of 30 mismatch samples
 at each corner. signoff's own table says "on the schematic" for these rows, because the blocks
 outside the core have no layout. The rows at the four crossing corners are in `doc/crossings.md`.
 
