@@ -486,16 +486,33 @@ def irn_avg(f, onoise_v_rthz, zt_ohm, f1=0.1e9, f2=7e9):
     return math.sqrt(p) / (zt_ohm * math.sqrt(f2 - f1))
 
 
+def noise_devices(names):
+    """{entry: device} for the device-level entries among ngspice noise entry names (without the
+    onoise_ prefix). An entry whose name extends another's by '_...' is one source of that device
+    (its shot, thermal or flicker part) and is left out. Devices are instance paths, the name
+    without its last element (q.xdut.x1.xq1.qnpn13g2 and r.xdut.x1.xq1.rsub are both
+    xdut.x1.xq1); a top-level element keeps its own name."""
+    names = sorted(set(names))
+    found = {}
+    for name in names:
+        if any(name.startswith(other + "_") for other in names if other != name):
+            continue
+        kind, _, path = name.partition(".")
+        if not path:
+            found[name] = name               # an element at the top level (rload)
+        elif len(kind) == 1:
+            found[name] = path.rpartition(".")[0] or path
+        else:
+            raise ValueError(f"unreadable device name in the noise summary: {name!r}")
+    return found
+
+
 def noise_contributors(text, tol=0.01):
     """(total, {device: rms}) from ngspice's noise2 plot printed with 'print all'.
 
-    Only the onoise_total lines count (integrated output noise, V rms).  An
-    entry whose name extends another's by '_...' is one source of that
-    device (its shot, thermal or flicker part) and is not counted again.
-    Devices are grouped by their instance path, the name without its last
-    element (q.xdut.x1.xq1.qnpn13g2 and r.xdut.x1.xq1.rsub are both
-    xdut.x1.xq1); a top-level element keeps its own name.  The devices must add in quadrature to the total within
-    tol, or the print was not read whole.
+    Only the onoise_total lines count (integrated output noise, V rms), grouped by
+    noise_devices. The devices must add in quadrature to the total within tol, or the print
+    was not read whole.
     """
     vals, total = {}, None
     for line in text.splitlines():
@@ -519,18 +536,8 @@ def noise_contributors(text, tol=0.01):
         raise ValueError("no onoise_total in the noise summary")
     if not vals:
         raise ValueError("no device lines in the noise summary")
-    names = sorted(vals)
     devices = {}
-    for name in names:
-        if any(name.startswith(other + "_") for other in names if other != name):
-            continue
-        kind, _, path = name.partition(".")
-        if not path:
-            group = name                     # an element at the top level (rload)
-        elif len(kind) == 1:
-            group = path.rpartition(".")[0] or path
-        else:
-            raise ValueError(f"unreadable device name in the noise summary: {name!r}")
+    for name, group in noise_devices(vals).items():
         devices[group] = math.hypot(devices.get(group, 0.0), vals[name])
     summed = math.sqrt(sum(v * v for v in devices.values()))
     if abs(summed - total) > tol * total:

@@ -235,7 +235,7 @@ def top_text(hold_current=None):
 
 
 # the most reduction the gain control can command: 3 uA into the hold node puts h 0.3 to 1 V above
-# the replica, so the amplifier rails at vmax
+# the replica, so the amplifier rails at vmax (benches/ac_min.sp, a plain deck, writes the same 3 uA)
 HOLD_CURRENT = 3e-6
 
 

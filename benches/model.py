@@ -139,16 +139,15 @@ def read_raw(path):
 
 
 def by_device(vectors):
-    """Output noise density of each device (V/rtHz), its sources added in quadrature. A device is
-    the instance path of its entries (onoise_q.xdut.x1.xq1.qnpn13g2 and onoise_r.xdut.x1.xq1.rsub
-    are both xdut.x1.xq1); an entry that extends another's name by '_...' is one of its sources."""
-    names = sorted(n[len("onoise_"):] for n in vectors if n.startswith("onoise_") and n != "onoise_spectrum")
+    """Output noise density of each device (V/rtHz), its sources added in quadrature, grouped as
+    autia13.meas.noise_devices groups the noise summary."""
+    names = [n[len("onoise_"):] for n in vectors if n.startswith("onoise_") and n != "onoise_spectrum"]
+    try:
+        groups = lib.meas.noise_devices(names)
+    except ValueError as err:
+        raise SystemExit(str(err))
     devices = {}
-    for name in names:
-        if any(name.startswith(other + "_") for other in names if other != name):
-            continue
-        path = name.partition(".")[2]
-        group = path.rpartition(".")[0] if path else name
+    for name, group in groups.items():
         devices[group] = np.hypot(devices.get(group, 0.0), vectors["onoise_" + name])
     if not devices or "onoise_spectrum" not in vectors:
         raise SystemExit("no noise entries by device")

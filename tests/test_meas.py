@@ -457,6 +457,15 @@ def test_noise_contributors_known_summary():
     assert names == ["xdut.x1.xq1", "xpd", "xdut.x1.xrf", "rload", "xdut.x2.xmn1"]
 
 
+def test_noise_devices_groups_and_drops_sources():
+    names = ["q.xdut.x1.xq1.qnpn13g2", "q.xdut.x1.xq1.qnpn13g2_ic", "r.xdut.x1.xq1.rsub",
+             "r.xdut.x1.xq1.rsub_thermal", "rload", "rload_thermal"]
+    assert meas.noise_devices(names) == meas.noise_devices(names[::-1]) == {
+        "q.xdut.x1.xq1.qnpn13g2": "xdut.x1.xq1", "r.xdut.x1.xq1.rsub": "xdut.x1.xq1", "rload": "rload"}
+    with pytest.raises(ValueError):
+        meas.noise_devices(["qq.xdut.x1.xq1.qnpn13g2"])
+
+
 def test_largest_both_orders():
     a = {"q1": 5.7, "rf": 3.5, "pd": 3.4}
     b = dict(reversed(list(a.items())))
