@@ -7,11 +7,11 @@ NETS     = $(CELLS:%=build/xschem/%.spice)
 SIM      = build/signoff/sim
 MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
-DRAWN    = tia pa_pair
+DRAWN    = tia pa_pair pa_out tia_ref dcoc
 GDS      = $(DRAWN:%=build/gds/%.gds)
 EYE      = build/pam4_eye_tt.png
 
-.PHONY: netlists layout pictures schematic-pictures settle datasheet-plots venv test pytest signoff sim crossings model-records clean
+.PHONY: netlists layout extract pictures schematic-pictures settle datasheet-plots venv test pytest signoff sim crossings model-records clean
 netlists: $(NETS)
 layout: $(GDS)
 pictures: $(DRAWN:%=doc/layout_%.png)
@@ -32,14 +32,22 @@ build/gds/%.gds: layout/%.tcl layout/extblock.py
 	@test -s build/gds/$*.magic.gds || { tail -20 build/gds/$*.log; echo "layout/$*.tcl wrote no GDS"; exit 1; }
 	$(KLAYOUT_PY) layout/extblock.py build/gds/$*.magic.gds $@
 
+# the decks of the one-cell configurations take the drawn core from here (benches/core_drawn.spice)
+CORE_EXTRACTED = build/extracted/tia.spice build/extracted/pa_pair.spice
+extract: $(CORE_EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice
+	signoff extract signoff/core.toml $*
+
 doc/layout_%.png: build/gds/%.gds tools/layout_png.py
 	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=$@
 
 # each cell's print area: svg width and height, then x1 y1 x2 y2 in schematic units, because
 # xschem without a display leaves the sheet's texts out of its zoom box
+SCHEMATICS     = tia pa_pair
 SCHBOX_tia     = 2120 1240 -660 -820 1460 420
 SCHBOX_pa_pair = 1420 1020 -260 -860 1160 160
-schematic-pictures: $(DRAWN:%=doc/schematic_%.png)
+schematic-pictures: $(SCHEMATICS:%=doc/schematic_%.png)
 
 # the kit's rppd and cmim symbols print R= and C= formulas that this xschem can't evaluate,
 # so those texts are dropped from the SVG before it is rasterised
@@ -80,7 +88,7 @@ pytest signoff sim crossings settle datasheet-plots model-records: private expor
 pytest: netlists venv
 	python3 -m pytest -q tests
 
-signoff: netlists layout venv
+signoff: netlists layout extract venv
 	@set -e; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; done
 	@echo "== signoff/pending (open items)"; cat signoff/pending

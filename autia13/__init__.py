@@ -4,5 +4,5 @@ from .meas import (  # noqa: F401
     read_wrdata, thd_pct, fundamental_amplitude,
     prbs7, gray_pam4, pam4_eye, best_delay,
     phase_margin, loop_gain_middlebrook, worst_pm,
-    integrate_psd, irn_avg, noise_devices, noise_contributors, largest, bw_and_peaking, worst,
+    integrate_psd, irn_avg, noise_devices, noise_by_device, read_raw, largest, bw_and_peaking, worst,
 )

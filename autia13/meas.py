@@ -507,38 +507,42 @@ def noise_devices(names):
     return found
 
 
-def noise_contributors(text, tol=0.01):
-    """(total, {device: rms}) from ngspice's noise2 plot printed with 'print all'.
+def read_raw(text):
+    """(frequency, {vector: values}) of an ngspice ASCII raw file of one real plot."""
+    lines = text.splitlines()
+    try:
+        start, stop = lines.index("Variables:") + 1, lines.index("Values:")
+        head = dict(line.split(": ", 1) for line in lines[:start] if ": " in line)
+        nvar, npts = int(head["No. Variables"]), int(head["No. Points"])
+        names = [line.split("\t")[2] for line in lines[start:stop]]
+        values = np.array([float(line.split()[-1]) for line in lines[stop + 1:] if line.strip()])
+    except (ValueError, KeyError, IndexError) as err:
+        raise ValueError(f"not an ASCII raw file ({err})") from None
+    if (head.get("Flags") != "real" or names[:1] != ["frequency"] or len(names) != nvar
+            or values.size != nvar * npts or not np.all(np.isfinite(values))):
+        raise ValueError(f"{len(names)} names and {values.size} values for {nvar} by {npts}")
+    table = values.reshape(npts, nvar)
+    vectors = {n: table[:, k] for k, n in enumerate(names)}
+    return vectors["frequency"], vectors
 
-    Only the onoise_total lines count (integrated output noise, V rms), grouped by
-    noise_devices. The devices must add in quadrature to the total within tol, or the print
-    was not read whole.
-    """
-    vals, total = {}, None
-    for line in text.splitlines():
-        if not line.startswith("onoise_total"):
-            continue
-        name, sep, num = line.rpartition("=")
-        name = name.strip()
-        try:
-            v = float(num)
-        except ValueError:
-            raise ValueError(f"unreadable noise line: {line!r}") from None
-        if not sep or not math.isfinite(v) or v < 0:
-            raise ValueError(f"unreadable noise line: {line!r}")
-        if name == "onoise_total":
-            total = v
-        elif name.startswith("onoise_total_"):
-            vals[name[len("onoise_total_"):]] = v
-        else:
-            raise ValueError(f"unreadable noise line: {line!r}")
-    if total is None or total <= 0:
-        raise ValueError("no onoise_total in the noise summary")
-    if not vals:
-        raise ValueError("no device lines in the noise summary")
+
+def noise_by_device(f, vectors, f1, f2, tol=0.01):
+    """(total, {device: rms}) from a noise1 plot run with the summary flag: each device's
+    output noise density (its onoise_ vector, V/rtHz) integrated in power from f1 to f2, in V rms,
+    grouped by noise_devices. The devices must add in quadrature to the integral of
+    onoise_spectrum within tol, or the plot was not read whole."""
+    if "onoise_spectrum" not in vectors:
+        raise ValueError("no onoise_spectrum in the noise plot")
+    names = [n[len("onoise_"):] for n in vectors if n.startswith("onoise_") and n != "onoise_spectrum"]
+    if not names:
+        raise ValueError("no device entries in the noise plot")
+    total = math.sqrt(integrate_psd(f, vectors["onoise_spectrum"] ** 2, f1, f2))
+    if total <= 0:
+        raise ValueError("no output noise in the noise plot")
     devices = {}
-    for name, group in noise_devices(vals).items():
-        devices[group] = math.hypot(devices.get(group, 0.0), vals[name])
+    for name, group in noise_devices(names).items():
+        power = integrate_psd(f, vectors["onoise_" + name] ** 2, f1, f2)
+        devices[group] = math.sqrt(devices.get(group, 0.0) ** 2 + power)
     summed = math.sqrt(sum(v * v for v in devices.values()))
     if abs(summed - total) > tol * total:
         raise ValueError(f"devices add to {summed:.4g} V against a total of {total:.4g} V")

@@ -239,6 +239,22 @@ def top_text(hold_current=None):
 HOLD_CURRENT = 3e-6
 
 
+def device_on(text, cell, model, nets):
+    """(name, nodes) of the one device of MODEL in .subckt CELL whose first nodes are NETS, in
+    either order. Devices are found by their nets, because an extracted cell numbers them."""
+    subs = subckts(text)
+    if cell not in subs:
+        raise SystemExit(f"no subcircuit {cell} in the netlists")
+    hit = []
+    for tok in subs[cell][1]:
+        plain = [t.lower() for t in tok if "=" not in t]
+        if plain[-1] == model and set(plain[1:1 + len(nets)]) == set(nets):
+            hit.append((tok[0], plain[1:-1]))
+    if len(hit) != 1:
+        raise SystemExit(f"{cell}: {len(hit)} devices {model} on {' and '.join(nets)}")
+    return hit[0]
+
+
 def move_pin(lines, dev, pin, node, newnode, extra=()):
     """Lines of a subcircuit with pin PIN (0-based node position) of DEV moved from NODE to
     NEWNODE, plus extra lines."""

@@ -121,21 +121,10 @@ def transfer(tag, vagc, bs, span):
 # stage noise by device
 def read_raw(path):
     """(frequency, {vector: values}) of an ngspice ASCII raw file of one real plot."""
-    lines = path.read_text().splitlines()
     try:
-        start, stop = lines.index("Variables:") + 1, lines.index("Values:")
-        head = dict(line.split(": ", 1) for line in lines[:start] if ": " in line)
-        nvar, npts = int(head["No. Variables"]), int(head["No. Points"])
-        names = [line.split("\t")[2] for line in lines[start:stop]]
-        values = np.array([float(line.split()[-1]) for line in lines[stop + 1:] if line.strip()])
-    except (ValueError, KeyError, IndexError) as err:
-        raise SystemExit(f"{path.name}: not an ASCII raw file ({err})")
-    if (head.get("Flags") != "real" or names[:1] != ["frequency"] or len(names) != nvar
-            or values.size != nvar * npts or not np.all(np.isfinite(values))):
-        raise SystemExit(f"{path.name}: {len(names)} names and {values.size} values for {nvar} by {npts}")
-    table = values.reshape(npts, nvar)
-    vectors = {n: table[:, k] for k, n in enumerate(names)}
-    return vectors["frequency"], vectors
+        return lib.meas.read_raw(path.read_text())
+    except ValueError as err:
+        raise SystemExit(f"{path.name}: {err}")
 
 
 def by_device(vectors):
@@ -165,18 +154,9 @@ def pick(devices, names):
 
 
 def tia_resistors(*nets):
-    """Instance paths of tia's resistors that join each pair of nets. They are found by their nets,
-    because the extracted tia numbers its devices."""
-    kinds = ("rppd", "rhigh", "rsil")
-    resistors = [tok for tok in lib.subckts(lib.netlist_text())["tia"][1]
-                 if tok[0][0] in "xX" and [t for t in tok if "=" not in t][-1].lower() in kinds]
-    found = []
-    for pair in nets:
-        hit = [f"{TIA}.{tok[0].lower()}" for tok in resistors if {t.lower() for t in tok[1:3]} == set(pair)]
-        if len(hit) != 1:
-            raise SystemExit(f"tia: {len(hit)} resistors between {' and '.join(pair)}")
-        found += hit
-    return found
+    """Instance paths of tia's rppd resistors that join each pair of nets."""
+    text = lib.netlist_text()
+    return [f"{TIA}.{lib.device_on(text, 'tia', 'rppd', pair)[0].lower()}" for pair in nets]
 
 
 def stage_noise(op, temp):
@@ -246,19 +226,21 @@ def transistors_ac():
 
 def transistors_noise(z100):
     """The whole circuit's average input-referred noise at full gain as the noise bench takes it,
-    and its devices' integrated output noise (0.1 to 7 GHz, V rms). The summary run must be the
-    first noise analysis, because a second one prints totals only."""
+    and its devices' integrated output noise (0.1 to 7 GHz, V rms)."""
     body = (f"op\n{echo('vagc_now', 'v(xdut.vagc)')}"
-            "noise v(outp,outn) Iph lin 691 1e8 7e9 1\nsetplot noise2\nprint all > whole_noise_dev.txt\n"
-            "noise v(outp,outn) Iph dec 100 1e8 7.5e9\nsetplot noise3\n"
-            "wrdata whole_noise.txt onoise_spectrum\n")
+            "noise v(outp,outn) Iph dec 100 1e8 7.5e9 1\nsetplot noise1\n"
+            "wrdata whole_noise.txt onoise_spectrum\nset filetype=ascii\nwrite whole_noise.raw\n")
     log = lib.run("whole_noise", deck("model: whole circuit .noise at full gain", lib.netlist_text(), TOP,
                                       body, "Iph 0 j dc 0 ac 1"))
     if lib.value(log, "vagc_now") > 0.4:
         raise SystemExit("model: vagc is not at its low rail at no signal: not full gain")
     on = lib.data("whole_noise.txt")
     irn = lib.meas.irn_avg(on[:, 0], on[:, 1], z100, 0.1e9, 7e9)
-    _, devices = lib.meas.noise_contributors((lib.rundir() / "whole_noise_dev.txt").read_text())
+    f, vectors = read_raw(lib.rundir() / "whole_noise.raw")
+    try:
+        _, devices = lib.meas.noise_by_device(f, vectors, 0.1e9, 7e9)
+    except ValueError as err:
+        raise SystemExit(f"model: whole circuit noise by device: {err}")
     return irn, devices
 
 

@@ -14,12 +14,12 @@ end
 ac dec 100 1e8 7.5e9
 let zt = abs(v(outp)-v(outn))
 wrdata noise_zt.txt zt
-* integrated 0.1 to 7 GHz by device; a second noise run would print totals only, so this one is first
-noise v(outp,outn) Iph lin 691 1e8 7e9 1
-setplot noise2
-print all > noise_dev.txt
-noise v(outp,outn) Iph dec 100 1e8 7.5e9
-setplot noise3
+* densities by device for the post step, which integrates them itself, because ngspice's own
+* integration (the noise2 plot) overflows to nan where a device's transfer has a sharp notch
+noise v(outp,outn) Iph dec 100 1e8 7.5e9 1
+setplot noise1
 wrdata noise_on.txt onoise_spectrum
+set filetype=ascii
+write noise_dev.raw
 .endc
 .end

@@ -19,8 +19,9 @@ irn = meas.irn_avg(on[:, 0], on[:, 1], z100, 0.1e9, 7e9)
 print(f"noise: Zt(100 MHz) = {z100:.1f} ohm")
 
 # the five largest devices, input-referred the same way
-with open(os.path.join(d, "noise_dev.txt")) as fh:
-    total, devices = meas.noise_contributors(fh.read())
+with open(os.path.join(d, "noise_dev.raw")) as fh:
+    fd, vectors = meas.read_raw(fh.read())
+total, devices = meas.noise_by_device(fd, vectors, 0.1e9, 7e9)
 scale = 1e12 / (z100 * np.sqrt(7e9 - 0.1e9))
 print(f"noise: by device, {total * scale:.2f} pA/rtHz in all")
 for k, (name, v) in enumerate(meas.largest(devices, 5), 1):

@@ -34,8 +34,8 @@ def walk(name, prefix):
             continue
         if model == "npn13g2" and nodes[0] != nodes[2]:
             probes.append((cell, plain[0] + ".ic", f"@q.{here}.qnpn13g2[ic]", "A"))
-        elif model.startswith("sg13_hv_") and cell not in ("tia", "pa_pair"):
-            # extracted cells number their MOS devices, so their currents are not probed by name
+        elif model.startswith("sg13_hv_") and not re.fullmatch(r"x\d+", plain[0]):
+            # an extracted cell numbers its MOS devices, so their currents are not probed by name
             probes.append((cell, plain[0] + ".id", f"@n.{here}.n{model}[ids]", "A"))
 
 

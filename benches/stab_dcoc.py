@@ -6,8 +6,9 @@ brk_sink = lib.replace_subckt(base, "dcoc", lambda b: lib.break_pin(b, "XQS", 1,
 # amplifier loop: the outer loop is opened for AC at the sink's base (1 kH in series, 1 F to
 # ground, DC kept closed; bench-side elements in the copy), so only the amplifier's own loop
 # through the integrating capacitor is measured
+cim, cim_nodes = lib.device_on(base, "dcoc", "cap_cmim", ("vm", "out"))
 brk_amp = lib.replace_subckt(lib.replace_subckt(base, "dcoc", lambda b: lib.break_pin(
-    b, "XCIM", 1, "out", "outq", "Vinja", "Iinja")), "dcoc", lambda b: [
+    b, cim, cim_nodes.index("out"), "out", "outq", "Vinja", "Iinja")), "dcoc", lambda b: [
     (ln.replace(" bs es ", " bsac es ") if ln.split() and ln.split()[0].lower() == "xqs" else ln) for ln in b]
     + ["Lacopen bs bsac 1e3", "Cacopen bsac gnd 1"])
 top = lib.top_text()

@@ -14,9 +14,10 @@ C {iopin.sym} 40 -600 0 1 {name=p6 lab=vcc}
 N 40 -600 400 -600 {lab=vcc}
 C {iopin.sym} 40 80 0 1 {name=p7 lab=gnd}
 
-C {sg13g2_pr/rppd.sym} 400 -540 0 0 {name=RCC model=rppd body=gnd spiceprefix=X w=8u l=2.40u b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -540 0 0 {name=RCC model=rppd body=gnd spiceprefix=X w=16u l=5.07u b=0 m=1}
 T {86 ohm: carries the followers' 7.5 mA and tia's Q3 (1.7 mA); vfc sits
-0.15 V above op, so each follower's Vce is its Vbe plus 0.15 V and Q3's is 0.8 V} 480 -580 0 0 0.2 0.2 {}
+0.15 V above op, so each follower's Vce is its Vbe plus 0.15 V and Q3's is 0.8 V.
+16 um wide so that each head has the contacts for 12.7 mA at ff_hot} 480 -580 0 0 0.2 0.2 {}
 N 400 -600 400 -570 {lab=vcc}
 N 400 -510 400 -480 {lab=vfc}
 N 200 -480 400 -480 {lab=vfc}
@@ -48,12 +49,6 @@ N 120 -320 200 -320 {lab=outp}
 N 40 -320 120 -320 {lab=outp}
 C {iopin.sym} 40 -320 0 1 {name=p3 lab=outp}
 T {0.597 < 0.686 < 0.757 V} -100 -310 0 0 0.2 0.2 {layer=8}
-
-C {capa.sym} 120 -260 0 0 {name=CWOUTP value=20f}
-T {estimated wire
-load to the pad} -40 -250 0 0 0.2 0.2 {}
-N 120 -320 120 -290 {lab=outp}
-C {lab_pin.sym} 120 -230 0 0 {name=l26 lab=gnd}
 
 C {sg13g2_pr/npn13G2.sym} 220 -240 0 1 {name=QSP model=npn13G2 Nx=9 spiceprefix=X}
 T {sink: 1.5 times the pair's tail, 3.6 mA at tt,
@@ -90,12 +85,6 @@ N 600 -320 680 -320 {lab=outn}
 N 680 -320 760 -320 {lab=outn}
 C {iopin.sym} 760 -320 0 0 {name=p4 lab=outn}
 T {0.597 < 0.686 < 0.757 V} 820 -310 0 0 0.2 0.2 {layer=8}
-
-C {capa.sym} 680 -260 0 0 {name=CWOUTN value=20f}
-T {estimated wire
-load to the pad} 700 -210 0 0 0.2 0.2 {}
-N 680 -320 680 -290 {lab=outn}
-C {lab_pin.sym} 680 -230 0 1 {name=l28 lab=gnd}
 
 C {sg13g2_pr/npn13G2.sym} 580 -240 0 0 {name=QSN model=npn13G2 Nx=9 spiceprefix=X}
 T {sink, matched} 820 -200 0 0 0.2 0.2 {}

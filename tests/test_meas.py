@@ -445,16 +445,25 @@ def test_irn_white():
                                                              rel=1e-12)
 
 
-def test_noise_contributors_known_summary():
-    with open(case("noise_summary.txt")) as fh:
-        total, dev = meas.noise_contributors(fh.read())
-    assert total == pytest.approx(make_cases.NOISE_TOTAL, rel=1e-9)
-    assert set(dev) == {"xdut.x1.xq1", "xdut.x1.xrf", "xdut.x2.xmn1", "xpd", "rload"}
-    assert dev["xdut.x1.xq1"] == pytest.approx(math.hypot(3.0e-4, 1.2e-4), rel=1e-6)
-    assert dev["xdut.x1.xrf"] == pytest.approx(2.0e-4, rel=1e-6)
-    assert dev["xpd"] == pytest.approx(2.4e-4, rel=1e-6)
-    names = [name for name, _ in meas.largest(dev, 5)]
-    assert names == ["xdut.x1.xq1", "xpd", "xdut.x1.xrf", "rload", "xdut.x2.xmn1"]
+def noise_plot():
+    with open(case("noise_plot.txt")) as fh:
+        return fh.read()
+
+
+def test_noise_by_device_known_plot():
+    f, vectors = meas.read_raw(noise_plot())
+    assert f == pytest.approx(make_cases.NOISE_F, rel=1e-12)
+    total, dev = meas.noise_by_device(f, vectors, 0.1e9, 7e9)
+    band = math.sqrt(7e9 - 0.1e9)
+    rf = 2e-18 * math.sqrt((7e9 ** 3 - 0.1e9 ** 3) / 3)
+    assert set(dev) == {"xdut.x1.xq1", "xdut.x1.xrf", "xpd", "rload"}
+    assert dev["xdut.x1.xq1"] == pytest.approx(math.hypot(3.0e-9, 1.2e-9) * band, rel=1e-9)
+    assert dev["xpd"] == pytest.approx(2.4e-9 * band, rel=1e-9)
+    assert dev["rload"] == pytest.approx(1.0e-9 * band, rel=1e-9)
+    assert dev["xdut.x1.xrf"] == pytest.approx(rf, rel=2e-3)
+    assert total == pytest.approx(math.sqrt(sum(v * v for v in dev.values())), rel=1e-5)
+    names = [name for name, _ in meas.largest(dev, 4)]
+    assert names == ["xdut.x1.xrf", "xdut.x1.xq1", "xpd", "rload"]
 
 
 def test_noise_devices_groups_and_drops_sources():
@@ -475,19 +484,23 @@ def test_largest_both_orders():
         meas.largest(a, 0)
 
 
-def test_noise_contributors_bad_input():
-    with open(case("noise_summary.txt")) as fh:
-        good = fh.read()
-    with pytest.raises(ValueError):          # garbled number
-        meas.noise_contributors(good.replace("= 2.0000000000e-04", "= 2.0e-04V"))
-    with pytest.raises(ValueError):          # no total
-        meas.noise_contributors("\n".join(l for l in good.splitlines() if not l.startswith("onoise_total =")))
-    with pytest.raises(ValueError):          # a device missing: the rest no longer add up
-        meas.noise_contributors("\n".join(l for l in good.splitlines() if "xpd" not in l))
-    with pytest.raises(ValueError):          # totals only, as a second noise run prints
-        meas.noise_contributors("inoise_total = 1e-06\nonoise_total = 4.6e-04\n")
+def test_noise_by_device_bad_input():
+    good = noise_plot()
+    f, vectors = meas.read_raw(good)
+    with pytest.raises(ValueError):          # a nan density
+        meas.read_raw(good.replace("\t" + good.split("Values:\n")[1].splitlines()[3].strip(), "\tnan", 1))
+    with pytest.raises(ValueError):          # truncated
+        meas.read_raw(good[:-40])
     with pytest.raises(ValueError):
-        meas.noise_contributors("")
+        meas.read_raw("")
+    with pytest.raises(ValueError):          # a device missing: the rest no longer add up
+        meas.noise_by_device(f, {k: v for k, v in vectors.items() if "xpd" not in k}, 0.1e9, 7e9)
+    with pytest.raises(ValueError):          # no total
+        meas.noise_by_device(f, {k: v for k, v in vectors.items() if k != "onoise_spectrum"}, 0.1e9, 7e9)
+    with pytest.raises(ValueError):          # totals only
+        meas.noise_by_device(f, {k: vectors[k] for k in ("frequency", "onoise_spectrum")}, 0.1e9, 7e9)
+    with pytest.raises(ValueError):          # the band is not covered
+        meas.noise_by_device(f, vectors, 0.1e9, 8e9)
 
 
 def test_psd_f_squared():

@@ -12,9 +12,9 @@ It writes these files, in the text layout of ngspice `wrdata`
   bad_nonnumeric.txt, bad_ragged.txt, bad_nan.txt, bad_inf.txt,
   bad_scale.txt (second scale column differs), empty.txt
 
-and noise_summary.txt, in the layout of ngspice's `print all` of a noise2 plot: five devices
-whose integrated output noise adds in quadrature to onoise_total, each with its sources, a
-duplicated source name and an inoise line, as ngspice prints them.
+and noise_plot.txt, an ngspice ASCII raw file of a noise1 plot run with the summary flag: five
+devices whose output noise densities add in power to onoise_spectrum, each with its sources as
+ngspice names them, and inoise_spectrum. Four densities are flat and one (xrf) rises with f.
 """
 
 import os
@@ -42,26 +42,38 @@ def ac_data():
     return f, za, zb
 
 
-# (name, V rms) of the noise summary; device lines precede their sources
-NOISE = [
-    ("q.xdut.x1.xq1.qnpn13g2", 3.0e-4), ("q.xdut.x1.xq1.qnpn13g2_ib", 1.8e-4),
-    ("q.xdut.x1.xq1.qnpn13g2_ic", 2.4e-4),
-    ("r.xdut.x1.xq1.rsub", 1.2e-4), ("r.xdut.x1.xq1.rsub_thermal", 1.2e-4),
-    ("n.xdut.x1.xrf.nr1", 2.0e-4), ("n.xdut.x1.xrf.nr1_body thermal noise", 1.6e-4),
-    ("n.xdut.x1.xrf.nr1_end 1 resistance thermal noise", 0.848528e-4),
-    ("n.xdut.x1.xrf.nr1_end 2 resistance thermal noise", 0.848528e-4),
-    ("n.xdut.x2.xmn1.nsg13_hv_nmos", 0.5e-4), ("n.xdut.x2.xmn1.nsg13_hv_nmos_flicker", 0.0),
-    ("n.xdut.x2.xmn1.nsg13_hv_nmos_flicker", 1.0e-6), ("n.xdut.x2.xmn1.nsg13_hv_nmos_idid", 0.5e-4),
-    ("r.xpd.rs", 2.4e-4), ("r.xpd.rs_thermal", 2.4e-4),
-    ("rload", 1.0e-4), ("rload_thermal", 1.0e-4),
-]
-NOISE_TOTAL = 4.631414e-4
+# noise1 plot: (entry, density in V/rtHz at frequency f); device entries precede their sources
+NOISE_F = np.logspace(8, np.log10(7.5e9), NROWS)
 
 
-def noise_text():
-    lines = ["inoise_total = 1.0000000000e-06", f"onoise_total = {NOISE_TOTAL:.10e}"]
-    lines += [f"inoise_total_{n} = {v * 2e-3:.10e}" for n, v in NOISE[:3]]
-    lines += [f"onoise_total_{n} = {v:.10e}" for n, v in NOISE]
+def noise_entries(f):
+    flat = np.ones_like(f)
+    rf = 2.0e-9 * f / 1e9
+    return [
+        ("q.xdut.x1.xq1.qnpn13g2", 3.0e-9 * flat), ("q.xdut.x1.xq1.qnpn13g2_ib", 1.8e-9 * flat),
+        ("q.xdut.x1.xq1.qnpn13g2_ic", 2.4e-9 * flat),
+        ("r.xdut.x1.xq1.rsub", 1.2e-9 * flat), ("r.xdut.x1.xq1.rsub_thermal", 1.2e-9 * flat),
+        ("n.xdut.x1.xrf.nr1", rf), ("n.xdut.x1.xrf.nr1_body thermal noise", rf),
+        ("r.xpd.rs", 2.4e-9 * flat), ("r.xpd.rs_thermal", 2.4e-9 * flat),
+        ("rload", 1.0e-9 * flat), ("rload_thermal", 1.0e-9 * flat),
+    ]
+
+
+def noise_raw():
+    f = NOISE_F
+    entries = noise_entries(f)
+    devices = [v for n, v in entries if n in ("q.xdut.x1.xq1.qnpn13g2", "r.xdut.x1.xq1.rsub",
+                                                "n.xdut.x1.xrf.nr1", "r.xpd.rs", "rload")]
+    total = np.sqrt(sum(v ** 2 for v in devices))
+    vectors = [("frequency", f), ("inoise_spectrum", total / 500.0), ("onoise_spectrum", total)]
+    vectors += [("onoise_" + n, v) for n, v in entries]
+    lines = ["Title: noise case", "Date: none", "Plotname: Noise Spectral Density Curves",
+             "Flags: real", f"No. Variables: {len(vectors)}", f"No. Points: {f.size}", "Variables:"]
+    lines += [f"\t{k}\t{n}\t{'frequency' if k == 0 else 'voltage-density'}" for k, (n, _) in enumerate(vectors)]
+    lines.append("Values:")
+    for i in range(f.size):
+        lines.append(f" {i}\t{f[i]:.15e}")
+        lines += [f"\t{v[i]:.15e}" for _, v in vectors[1:]]
     return "\n".join(lines) + "\n"
 
 
@@ -109,7 +121,7 @@ def main(outdir=HERE):
     bad[7] = fmt((t[7], va[7], t[7] + 1e-12, vb[7]))
     write(outdir, "bad_scale.txt", "".join(bad))
     write(outdir, "empty.txt", "")
-    write(outdir, "noise_summary.txt", noise_text())
+    write(outdir, "noise_plot.txt", noise_raw())
 
 
 if __name__ == "__main__":

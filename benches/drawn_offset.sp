@@ -1,0 +1,4 @@
+* offset with one cell drawn: that cell and the drawn core extracted, the rest from schematics
+.include core_drawn.spice
+.include offset.sp
+.end

@@ -45,31 +45,49 @@ about 20 to 50 GHz, where the inductor and the photodiode leave the input node w
 capacitance. The snubber on the input node (80 ohm rppd and 70 fF cap_cmim to ground) damps that
 antiresonance. stab_tia takes the worst margin over every crossover.
 
-## Drawn core
+## Drawn cells
 
-tia and pa_pair are drawn in Magic, each by one Tcl script in `layout/`. The HBTs are the kit's
-npn13G2 cell, which has one emitter, so a device with Nx emitters is drawn as Nx cells in
-parallel. LVS merges them back into the schematic's device. MOS devices, poly resistors and the
-MIM capacitors come from Magic's generators for the kit. Magic leaves EXTBlock off its poly
-resistors, so `layout/extblock.py` adds it to the GDS.
+tia, pa_pair, pa_out, tia_ref and dcoc are drawn in Magic, each by one Tcl script in `layout/`.
+agc and bias are simulated from their schematics. The HBTs are the kit's npn13G2 cell, which has
+one emitter, so a device with Nx emitters is drawn as Nx cells in parallel. LVS merges them back
+into the schematic's device. MOS devices, poly resistors and the MIM capacitors come from Magic's
+generators for the kit. Magic leaves EXTBlock off its poly resistors, so `layout/extblock.py` adds
+it to the GDS. The generator clips a cap_cmim side to 30 um unless it is given wmax and lmax, which
+dcoc's CF and tia_ref's CFL need.
 
 | cell | size (um) | matching |
 |---|---|---|
 | tia | 76.3 x 30.8 | Rf's halves side by side with Mg, Rs and the bootstrap capacitor at their midpoint; Re1 straight under Q1 into the gnd strap; the snubber at the in pin |
 | pa_pair | 96.8 x 57.3 | QA and QB common-centroid (A B B A) between dummies; REA and REB each drawn as two halves placed A B B A under the pair, every emitter on its own half and all four tail ends on one track; the tail's 12 units in one row between dummies, centred on that track; the loads side by side under RCM |
+| pa_out | 89.2 x 52.8 | the two halves mirror images about the cell's axis, each a row of four followers over three rows of three sinks with dummies at every row end, and RESP and RESN straight under their sinks into the gnd strap; RCC and CFC on the axis; op and on each routed 55.7 um, outp and outn each 65.2 um on 2 um of Metal5 |
+| tia_ref | 108.9 x 65.2 | Q2R over Q1R and Q3R over Q3RS as single npn13G2 cells stacked as in tia's columns; RE1R straight under Q1R into the gnd strap; every resistor at its tia counterpart's length and orientation with a quarter of its width; MP2R two of tia's 10 um fingers; CCR, CTRK and CFL beside the core |
+| dcoc | 76.8 x 72.0 | MI1 and MI2 each two 20 um halves placed A B B A on one tail, with MP1 on one side and a dummy half on the other; RIM and RIP each three straight 31.9 um rhigh segments in series, mirrored about the middle; CIM and CIP side by side in one orientation; QS, RE and RPED on the right edge at the in pin |
 
-Both cells have vcc along the top and gnd along the bottom as wide straps. In tia, in, vcas and
-ibn are on the left edge, col, c3 and vtrk on the right edge toward pa_pair and pa_out, and vagc
-on the top edge. fb is labelled inside the cell, because nothing outside it connects there. In
-pa_pair, col, colref and vtrk are on the left edge and op and on, of equal length and width, on
-the right edge toward pa_out. Wires and vias that carry DC are sized for the kit's current
-densities at ff_hot (1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 0.4 mA a via cut), with two
-exceptions: Rc's generated heads have 11 contacts (3.3 mA at 0.3 mA a contact) for 4.0 mA at
-ff_hot (2.9 mA at tt), and the 2.5 um vcc and gnd straps of tia must be fed along their length
-from above by the level that places the cell.
+Every cell has vcc along the top and gnd along the bottom as wide straps, and each port on the
+edge that faces the cell it joins. In tia, in, vcas and ibn are on the left edge, col, c3 and vtrk
+on the right edge toward pa_pair and pa_out, and vagc on the top edge. fb is labelled inside the
+cell, because nothing outside it connects there. In pa_pair, col, colref and vtrk are on the left
+edge and op and on, of equal length and width, on the right edge toward pa_out. pa_out takes op,
+on, vfc and vtrk on its left edge and gives outp and outn on its right edge. tia_ref gives colref
+and vtrk on its right edge and takes vcas and ibn on its left. dcoc has in on its right edge,
+facing tia's in, and outp, outn and ibn on its left edge.
 
-Extracted wire capacitance on the fast nets, in fF, from `signoff extract signoff/core.toml tia
-pa_pair` (capacitance only) on the layouts of commit 99bb1c6:
+Wires and vias that carry DC are sized for the current densities of the SG13G2 Process
+Specification (section 2.15, at 105 degC) at ff_hot: 1 mA/um on Metal1, 2 mA/um on Metal2 to
+Metal5, 0.4 mA a via cut and 0.3 mA a contact. These exceptions remain:
+
+| where | current at ff_hot (tt) | capacity |
+|---|---|---|
+| tia, each of Rc's generated heads (11 contacts) | 4.0 mA (2.9 mA) | 3.3 mA |
+| tia_ref, each of RCR's generated heads (3 contacts, 1 um wide) | 1.0 mA (0.72 mA) | 0.9 mA |
+| pa_out, the collector contact bar inside the kit's npn13G2 cell, each follower unit | 1.3 mA (0.93 mA) | the cell's own |
+| tia, the 2.5 um vcc and gnd straps | must be fed along their length from above | |
+
+pa_out's RCC carries both followers and tia's Q3, 12.7 mA at ff_hot, so it is 16 um wide and
+5.07 um long for 47 contacts a head.
+
+Extracted wire capacitance on the fast nets, in fF, from `signoff extract` on the layouts (capacitance
+only):
 
 | net | to gnd | all wire capacitance |
 |---|---|---|
@@ -82,9 +100,50 @@ pa_pair` (capacitance only) on the layouts of commit 99bb1c6:
 | pa_pair col, colref | 3.0, 3.3 | 7.3, 6.3 |
 | pa_pair op, on | 5.6, 5.9 | 9.3, 9.6 |
 | pa_pair t (tail) | 18.1 | 22.5 |
+| pa_out op, on | 4.5, 4.2 | 8.3, 8.1 |
+| pa_out outp, outn | 9.3, 9.7 | 25.4, 24.6 |
+| pa_out vfc | 23.6 | 35.8 |
+| tia_ref colref, vtrk | 21.3, 16.6 | 24.5, 21.2 |
+| dcoc in | 0.7 | 0.9 |
+| dcoc outp, outn | 0.2, 0.2 | 0.2, 0.2 |
+| dcoc vm, vp | 8.6, 10.9 | 25.0, 23.9 |
+| dcoc out, bs | 18.5, 11.6 | 44.6, 14.9 |
 
-In all, tia has 123 fF and pa_pair 159 fF of wire capacitance. The drawn pair costs 0.2 to 0.4 GHz
-of bandwidth, almost all of it from the load on op and on.
+In all, tia has 123 fF, pa_pair 159 fF, pa_out 161 fF, tia_ref 122 fF and dcoc 202 fF of wire
+capacitance. The drawn pair costs 0.2 to 0.4 GHz of bandwidth, almost all of it from the load on
+op and on. The drawn pa_out costs another 0.24 GHz at ss_cold (10.04 to 9.80 GHz with tia and
+pa_pair extracted), almost all of it from its op and on routes, which are made equal in length
+rather than short. tia_ref's colref and vtrk and dcoc's vm, vp, out and bs are slow nodes with
+0.3 to 4.9 pF of their own.
+
+## Floorplan
+
+No top level is drawn. The cells are placed in one row so that the fast nets join by abutment,
+and the estimated wires between them are in `spice/autia13.spice`, at 0.06 fF/um, which is Magic's
+extraction coefficients for a 0.5 um Metal5 route over the substrate (7.1 aF/um2 of area and
+27.5 aF/um of each edge).
+
+| cell | lower left corner (um) | joins |
+|---|---|---|
+| dcoc | 0, 0 | in at its right edge meets tia's in |
+| tia | 76.8, 6.85 | col meets pa_pair's col |
+| pa_pair | 153.1, -1.81 (its left edge) | op and on meet pa_out's within 0.8 um |
+| pa_out | 249.9, -0.71 (its left edge) | outp and outn leave on the right toward the load |
+| tia_ref | 44.2, 72.0 | colref and vtrk run down the boundary with pa_pair |
+| bias, agc | above pa_pair and pa_out | |
+
+| net | route | estimate |
+|---|---|---|
+| outp, outn | back under the row to dcoc's left edge (420 um) and up to agc (70 um) | 29 fF each |
+| vfc | c3 over pa_pair to pa_out, 110 um at 1.2 um for Q3's 2.3 mA | 7 fF |
+| vtrk, colref | tia_ref to tia, pa_pair and pa_out (170 um); colref 80 um | 10 fF, 5 fF |
+| ibn, vcas | bias to tia, tia_ref, agc and dcoc (420 um); vcas 250 um | 25 fF, 15 fF |
+| vref, vmax | bias to agc, 80 um each | 5 fF each |
+| vagc | agc to tia's top edge, 230 um | 14 fF |
+
+The outputs' route back to dcoc is the longest wire on a fast net, because the offset loop's sink
+must sit at the input and its integrator reads the outputs. The 29 fF on each output take the
+place of the 20 fF that the schematic of pa_out carried as an estimate to the pad.
 
 ## DC ladder
 

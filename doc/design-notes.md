@@ -258,3 +258,37 @@ Each entry names the run that showed it (a scratch ngspice run of the cells at t
     found the detector still moving by 1.3 mV over the last fifth of its 0.5 us stair from 0.15 to
     0.08 V. Fix: every stair of the detector's ladder is 0.8 us, as long as its first three steps.
     The margin at ss_cold is 82.9 deg.
+31. **pa_out's collector resistor had half the contacts that its current needs.** RCC carries both
+    followers and tia's Q3, 12.7 mA at ff_hot, and the 8 um wide rppd gets 23 contacts a head from
+    its generator (6.9 mA at 0.3 mA a contact). Fix: RCC is 16 um wide and 5.07 um long, with 47
+    contacts a head (14.1 mA). A one-line ngspice op of the kit's rppd at tt gives 86.64 ohm before
+    and 86.70 ohm after.
+32. **Magic's cap_cmim generator clips a side to 30 um.** dcoc's CF (36.5 um) and tia_ref's CFL
+    (57 um) came out smaller than drawn in the script, which LVS refuses because it also compares
+    the perimeter (two smaller capacitors in parallel fail for the same reason). Fix: both are
+    generated with wmax and lmax above their size.
+33. **DRC faults met drawing dcoc and pa_out** (`signoff run` of each cell alone, drc only). Via
+    rectangles of 0.19 um gave no cut, because Magic needs the cut plus a 5 nm border, so every via
+    is 0.2 to 0.3 um. The 0.5 um rhigh and rppd heads carry Metal2 pads of 0.133 um2 (M2.d), so
+    they are generated with 'vias 0' and get their own vias. rhigh rows at a 1.3 um pitch broke
+    Sal.b (now 1.4 um), a top-plate tab came 1.35 um from CF's TopMetal1 (TM1.b, moved), and the
+    NMOS row sat more than 20 um from a substrate tie (LU.b, a p-tap added under its gnd bar). In
+    pa_out the sink emitter resistors' implant was 0.28 um from the bottom sink row's ring (pSD.b,
+    moved down 0.05 um), and the gnd strap left a 0.1 um notch at each resistor's guard ring (M1.b,
+    the drop widened to the ring).
+34. **An offset sample at ff_hot found no operating point with dcoc drawn.** `signoff sim` of the
+    whole circuit with dcoc drawn stopped ff_hot sample 24 of the offset bench at no photocurrent
+    ('timestep too small' at Q3S, after 'the temperature limiting function received NaN'). The
+    extracted cell renumbers its devices, so every mismatch draw moved, and this draw lost the
+    offset loop's nearly-off sink in ngspice's gmin and source stepping. gmin and source steps,
+    a lower rshunt and normal junction areas on the dummies all still failed, while a transient
+    with a supply ramp settled (2.1 mV of output offset). Fix: the offset bench sweeps down from
+    500 uA, where the sink is well on, and the same sample converges (2.06 mV worst).
+35. **The noise bench's device summary read nan.** With the five cells drawn, `signoff sim
+    signoff/autia13.toml noise --corner tt` stopped in its post step on 'onoise_total = -nan' for
+    agc's tail PMOS (its gate and drain noise). The densities themselves were finite. That device's
+    transfer to the output has a notch near 4.2 GHz, where its density falls by a factor of 1.3
+    between points 10 MHz apart, and ngspice's own integration over the 691-point summary sweep
+    fits a power law of slope -235 there and overflows. Fix: the noise bench and the model bench
+    write the noise1 densities by device and integrate them in meas.noise_by_device, as the total
+    is integrated. The whole circuit at tt gives 11.71 pA/rtHz by either sum.
