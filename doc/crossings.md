@@ -34,18 +34,18 @@ schematics. signoff's status reads "on the schematic" while any simulated block 
 | Row | Limit | Unit | ss_cold_fast_passives | ff_hot_low_supply | ss_hot_high_supply | ff_cold_slow_passives | Status |
 |---|---|---|---|---|---|---|---|
 | zt_100mhz | >= 50 | dBohm | 53.57 | 55.1 | 55.78 | 57.64 | met on the schematic |
-| bw_3db | >= 7 | GHz | 11.36 | 12.98 | 10.49 | 11.9 | met on the schematic |
-| peaking_full | <= 2 | dB | 0.1618 | 0.2755 | 0.2715 | 0.1717 | met on the schematic |
-| peaking_reduced | <= 2 | dB | 1.34 | 1.381 | 1.551 | 1.218 | met on the schematic |
-| noise_avg | <= 20 | pA/rtHz | 11.67 | 12.57 | 13.33 | 10.09 | met on the schematic |
-| offset | <= 10 | mV | 0.01542 | 0.03256 | 0.05026 | 0.01095 | met on the schematic |
-| startup | <= 20 | us | 1.578 | 0 | 3.37 | 3.652 | met on the schematic |
-| vce_max | <= 1.5 | V | 1.331 | 1.268 | 1.462 | 1.455 | met on the schematic |
+| bw_3db | >= 7 | GHz | 11.1 | 12.66 | 10.23 | 11.57 | met on the schematic |
+| peaking_full | <= 2 | dB | 0.1397 | 0.2361 | 0.2283 | 0.1391 | met on the schematic |
+| peaking_reduced | <= 2 | dB | 1.2 | 1.238 | 1.355 | 1.043 | met on the schematic |
+| noise_avg | <= 20 | pA/rtHz | 11.63 | 12.53 | 13.26 | 10.05 | met on the schematic |
+| offset | <= 10 | mV | 0.01544 | 0.03258 | 0.05023 | 0.01097 | met on the schematic |
+| startup | <= 20 | us | 1.584 | 0 | 3.386 | 3.674 | met on the schematic |
+| vce_max | <= 1.5 | V | 1.332 | 1.267 | 1.462 | 1.456 | met on the schematic |
 
 Open rows stand in `signoff/pending`.
 
 ## Origin
 
 Written by `tools/crossings_table.py` after `make crossings` (`signoff run signoff/crossings.toml`),
-from signoff's `spec/values.csv` and `spec/table.md`. Commit b62a44b, run of
-2026-12-23 07:41 UTC.
+from signoff's `spec/values.csv` and `spec/table.md`. Commit 8378850, run of
+2026-12-23 11:13 UTC.
