@@ -17,8 +17,9 @@ is `signoff/crossings.toml`, and CI runs it with the others.
 The offset bench is a plain .dc sweep with no mismatch samples, so its figure is the
 systematic offset only.
 
-tia and pa_pair are simulated from their extracted layouts and the other blocks from their
-schematics. signoff's status reads "on the schematic" while any simulated block has no layout.
+tia, pa_pair, pa_out, tia_ref and dcoc are simulated from their extracted layouts, and agc and
+bias from their schematics. signoff's status reads "on the schematic" while any simulated
+block has no layout.
 
 ## Corners
 
@@ -47,5 +48,5 @@ Open rows stand in `signoff/pending`.
 ## Origin
 
 Written by `tools/crossings_table.py` after `make crossings` (`signoff run signoff/crossings.toml`),
-from signoff's `spec/values.csv` and `spec/table.md`. Commit 8378850, run of
+from signoff's `spec/values.csv` and `spec/table.md`. Commit dd4ec4b, run of
 2026-12-23 11:13 UTC.
