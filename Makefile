@@ -24,7 +24,7 @@ build/xschem/%.spice: cells/%.sch cells/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
 # magic writes no EXTBlock on poly resistors, so extblock.py adds it to the GDS
-build/gds/%.gds: layout/%.tcl layout/extblock.py
+build/gds/%.gds: layout/%.tcl layout/cell.tcl layout/extblock.py
 	@mkdir -p build/gds
 	@rm -f build/gds/$*.magic.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/gds/$*.log 2>&1 \

@@ -1,22 +1,5 @@
-gds readonly true
-gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+source layout/cell.tcl
 load pa_out -force
-
-# corners are sorted, so the n half can be drawn as the p half with x negated
-proc rect {layer x1 y1 x2 y2} {
-  set xa [expr $x1]; set xb [expr $x2]; set ya [expr $y1]; set yb [expr $y2]
-  box [expr min($xa,$xb)]um [expr min($ya,$yb)]um [expr max($xa,$xb)]um [expr max($ya,$yb)]um
-  paint $layer
-}
-proc pin {name layer x1 y1 x2 y2} { rect $layer $x1 $y1 $x2 $y2; label $name FreeSans 0.3 0 0 0 c $layer; port make }
-proc place {def x y} { box [expr $x]um [expr $y]um [expr $x]um [expr $y]um; getcell $def child 0 0 }
-proc gen {kind args} {
-  box 0 0 0 0
-  magic::gencell sg13g2::$kind tmp {*}$args
-  set def [instance list celldef tmp]
-  select cell tmp; delete
-  return $def
-}
 
 # a dummy npn13G2 with collector, base and emitter shorted, tied to gnd by the caller
 proc dummy {x y} {

@@ -1,17 +1,5 @@
-gds readonly true
-gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+source layout/cell.tcl
 load pa_pair -force
-
-proc rect {layer x1 y1 x2 y2} { box ${x1}um ${y1}um ${x2}um ${y2}um; paint $layer }
-proc pin {name layer x1 y1 x2 y2} { rect $layer $x1 $y1 $x2 $y2; label $name FreeSans 0.3 0 0 0 c $layer; port make }
-proc place {def x y} { box ${x}um ${y}um ${x}um ${y}um; getcell $def child 0 0 }
-proc gen {kind args} {
-  box 0 0 0 0
-  magic::gencell sg13g2::$kind tmp {*}$args
-  set def [instance list celldef tmp]
-  select cell tmp; delete
-  return $def
-}
 
 # a dummy npn13G2 with collector, base and emitter shorted, tied to gnd by the caller
 proc dummy {x y} {

@@ -1,18 +1,5 @@
-gds readonly true
-gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+source layout/cell.tcl
 load tia_ref -force
-
-proc um {v} { return [expr $v]um }
-proc rect {layer x1 y1 x2 y2} { box [um $x1] [um $y1] [um $x2] [um $y2]; paint $layer }
-proc pin {name layer x1 y1 x2 y2} { rect $layer $x1 $y1 $x2 $y2; label $name FreeSans 0.3 0 0 0 c $layer; port make }
-proc place {def x y {orient 0}} { box [um $x] [um $y] [um $x] [um $y]; getcell $def $orient child 0 0 }
-proc gen {kind args} {
-  box 0 0 0 0
-  magic::gencell sg13g2::$kind tmp {*}$args
-  set def [instance list celldef tmp]
-  select cell tmp; delete
-  return $def
-}
 
 # floorplan
 set W 108.9

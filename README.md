@@ -26,8 +26,8 @@ post-amplifier.
   `pd outp outn vcc gnd`, with the estimated wires between the cells), `lpeak.spice`; and the
   bench-side `pd_model.spice`.
 - `layout/` - the drawn cells: one Magic Tcl script for each of `tia`, `pa_pair`, `pa_out`,
-  `tia_ref` and `dcoc`, and `extblock.py`, which adds the resistor markers that Magic leaves out
-  of its GDS.
+  `tia_ref` and `dcoc`, `cell.tcl` with the drawing procedures they share, and `extblock.py`,
+  which adds the resistor markers that Magic leaves out of its GDS.
 - `benches/` - ngspice decks and command benches, one for each row of the specification.
 - `autia13/` - measurement code (THD, PAM4 eye and symbol decisions, RLM, phase margin, noise
   integration, settling) and the behavioural model (`model.py`), with their tests in `tests/`.
