@@ -13,7 +13,7 @@ EYE      = build/pam4_eye_tt.png
 
 .PHONY: netlists layout extract pictures schematic-pictures settle datasheet-plots venv test pytest signoff sim crossings model-records clean
 netlists: $(NETS)
-layout: $(GDS)
+layout: $(GDS) build/gds/row.gds
 pictures: $(DRAWN:%=doc/layout_%.png)
 
 build/xschem/%.spice: cells/%.sch cells/%.sym
@@ -31,6 +31,12 @@ build/gds/%.gds: layout/%.tcl layout/cell.tcl layout/extblock.py
 	  || { tail -20 build/gds/$*.log; echo "magic failed on layout/$*.tcl"; exit 1; }
 	@test -s build/gds/$*.magic.gds || { tail -20 build/gds/$*.log; echo "layout/$*.tcl wrote no GDS"; exit 1; }
 	$(KLAYOUT_PY) layout/extblock.py build/gds/$*.magic.gds $@
+
+# the five cells at their floorplan corners, read back from their GDS
+build/gds/row.gds: layout/row.tcl layout/cell.tcl $(GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/row.tcl </dev/null >build/gds/row.log 2>&1 \
+	  || { tail -20 build/gds/row.log; echo "magic failed on layout/row.tcl"; exit 1; }
+	@test -s $@ || { tail -20 build/gds/row.log; echo "layout/row.tcl wrote no GDS"; exit 1; }
 
 # the decks of the one-cell configurations take the drawn core from here (benches/core_drawn.spice)
 CORE_EXTRACTED = build/extracted/tia.spice build/extracted/pa_pair.spice

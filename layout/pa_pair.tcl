@@ -29,15 +29,19 @@ set colref {27.4 27.8}
 set op {30.8 32.0}
 set on {33.6 34.8}
 
-# gnd strap over a substrate tap, and tapped spines on both edges
-# both straps are 5 um wide because the whole tail current, 7 mA at ff_hot, can leave from one end
+# gnd strap on metal1 and metal2 over a substrate tap, for the whole tail current (7 mA at
+# ff_hot) from one end, and tapped spines on both edges
+# the spines keep 0.35 um inside the edges, clear of the metal1 pins and npn13G2 cells that
+# tia and pa_out abut there
 rect psd -48.2 0.8 48.2 4.2
 rect psc -48.0 1.0 48.0 4.0
 rect metal1 $xl 0 $xr $ygnd
-foreach x {-47.9 47.9} {
+rect metal2 $xl 0 $xr $ygnd
+rect via1 [expr {$xl+0.3}] 0.3 [expr {$xr-0.3}] 0.8
+foreach {x inner} {-47.75 -47.4  47.75 47.4} {
   rect psd [expr {$x-0.3}] 0.8 [expr {$x+0.3}] [expr {$yrl-1.0}]
   rect psc [expr {$x-0.15}] 1.0 [expr {$x+0.15}] [expr {$yrl-1.2}]
-  rect metal1 [expr {$x-0.5}] 0 [expr {$x+0.5}] [expr {$yrl+0.3}]
+  rect metal1 [expr {$x < 0 ? $x-0.3 : $x+0.3}] 0 $inner [expr {$yrl+0.3}]
 }
 
 # tail emitter resistor RET as two 12 um halves in parallel, same orientation
@@ -64,8 +68,8 @@ foreach x {-36.85 -30.15 -23.45 -16.75 -10.05 -3.35 3.35 10.05 16.75 23.45 30.15
 foreach x {-43.55 43.55} {
   dummy $x $ytail
 }
-rect metal1 $xl [expr {$ytail-0.3}] -44.0 [expr {$ytail+0.3}]
-rect metal1 44.0 [expr {$ytail-0.3}] $xr [expr {$ytail+0.3}]
+rect metal1 [expr {$xl+0.2}] [expr {$ytail-0.3}] -44.0 [expr {$ytail+0.3}]
+rect metal1 44.0 [expr {$ytail-0.3}] [expr {$xr-0.2}] [expr {$ytail+0.3}]
 
 # vtrk leaves on metal2 under the left dummy
 rect metal2 $xl [lindex $vtrk 0] -39.3 [lindex $vtrk 1]
@@ -112,14 +116,14 @@ foreach {x base coll} [list -10.05 $col $on  -3.35 $colref $op  3.35 $colref $op
   rect via2 [expr {$x-0.5}] [expr {[lindex $coll 0]+0.1}] [expr {$x+0.5}] [expr {[lindex $coll 1]-0.1}]
 }
 
-# outputs narrow and spread apart once the collector current has left them
+# outputs narrow once the collector current has left them, at the heights of pa_out's tracks
 rect metal3 10.55 [lindex $op 0] $xr [expr {[lindex $op 0]+0.4}]
-rect metal3 10.55 [expr {[lindex $on 1]-0.4}] $xr [lindex $on 1]
+rect metal3 10.55 [lindex $on 0] $xr [expr {[lindex $on 0]+0.4}]
 foreach x {-16.75 16.75} {
   dummy $x $ypair
 }
-rect metal1 $xl [expr {$ypair-0.3}] -17.2 [expr {$ypair+0.3}]
-rect metal1 17.2 [expr {$ypair-0.3}] $xr [expr {$ypair+0.3}]
+rect metal1 [expr {$xl+0.2}] [expr {$ypair-0.3}] -17.2 [expr {$ypair+0.3}]
+rect metal1 17.2 [expr {$ypair-0.3}] [expr {$xr-0.2}] [expr {$ypair+0.3}]
 
 # loads, matched, with their guard rings on gnd
 set rl [gen rppd w 8 l 3.77 bar 0]
@@ -148,7 +152,7 @@ pin col metal2 $xl [lindex $col 0] [expr {$xl+0.6}] [lindex $col 1]
 pin colref metal2 $xl [lindex $colref 0] [expr {$xl+0.6}] [lindex $colref 1]
 pin vtrk metal2 $xl [lindex $vtrk 0] [expr {$xl+0.6}] [lindex $vtrk 1]
 pin op metal3 [expr {$xr-0.6}] [lindex $op 0] $xr [expr {[lindex $op 0]+0.4}]
-pin on metal3 [expr {$xr-0.6}] [expr {[lindex $on 1]-0.4}] $xr [lindex $on 1]
+pin on metal3 [expr {$xr-0.6}] [lindex $on 0] $xr [expr {[lindex $on 0]+0.4}]
 
 gds write build/gds/pa_pair.magic.gds
 quit -noprompt

@@ -218,12 +218,16 @@ rect metal2 $xp2-3.62 17.7 $xp2+3.62 18.7
 rect metal2 $xp2+2.35 11.95 $xp2+3.62 18.7
 rect via2 $xp2+2.47 12.2 $xp2+3.49 12.81
 
+# col rises to metal2 at the edge, where pa_pair's col track meets it
+rect metal1 $W-0.6 $yq2+0.93 $W $yq2+1.33
+rect via1 $W-0.5 $yq2+1.03 $W-0.3 $yq2+1.23
+
 # ports
 pin in metal1 0 $yq1-1.26 0.5 $yq1-1.02
 pin ibn metal1 0 3.785 0.5 4.215
 pin vcas metal1 0 $yq2-1.26 0.5 $yq2-1.02
 pin vagc metal2 $xgmg-34.38 $H-0.5 $xgmg-33.98 $H
-pin col metal1 $W-0.5 $yq2+1.01 $W $yq2+1.25
+pin col metal2 $W-0.6 $yq2+0.93 $W $yq2+1.33
 pin fb metal3 $gx+8.5 $yfb $gx+9.1 $yfb+0.6
 pin c3 metal1 $W-0.5 $yq3+1.01 $W $yq3+4.0
 pin vtrk metal1 $W-0.5 $yq3s-1.26 $W $yq3s-1.02

@@ -54,8 +54,11 @@ proc stack {x ylow yhigh yemit} {
 }
 
 # substrate tap under gnd, vcc rail over the core and its spine to the top strap
+# metal2 doubles the gnd strap, so colr moves less with the drop along it (0.93 V/V under re1r)
 rect psd 0.6 0.8 $W-0.6 2.2
 rect psc 0.8 1.0 $W-0.8 2.0
+rect metal2 0 0 $W 2.4
+rect via1 0.3 0.2 $W-0.3 0.7
 rect metal1 0 $yr 40.0 $yr+3.0
 rect metal1 0 $yr+3.0 3.0 $H-3.0
 
