@@ -14,7 +14,7 @@ EYE      = build/pam4_eye_tt.png
 .PHONY: netlists layout extract pictures schematic-pictures settle datasheet-plots venv test pytest signoff sim crossings model-records clean
 netlists: $(NETS)
 layout: $(GDS) build/gds/row.gds
-pictures: $(DRAWN:%=doc/layout_%.png)
+pictures: $(DRAWN:%=doc/layout_%.png) doc/layout_row.png
 
 build/xschem/%.spice: cells/%.sch cells/%.sym
 	@test -f $(XSCHEMRC) || { echo "no xschemrc at $(XSCHEMRC): set PDK_ROOT to the kit's folder"; exit 1; }

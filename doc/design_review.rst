@@ -609,3 +609,112 @@ Findings of the work on the gain plan
      - medium
      - Not built. Q3's collector sits on vfc instead.
      - vce at every corner.
+
+Review of the drawn signal path
+-------------------------------
+
+Findings from reading layout/pa_out.tcl, layout/tia_ref.tcl and layout/dcoc.tcl with their
+extracted netlists, against doc/architecture.md, at commit 39d38bd. The review measured the GDS
+with KLayout, placed the five drawn cells at the floorplan's corners to see what meets at each
+seam, and made one ngspice run (tt). It also traced the current paths of the three cells against
+the project's density limits, compared every device with its schematic, and checked that every
+pin label lies on its shape; those found nothing beyond the rows below. It ran no DRC, LVS or
+sign-off. The fixes are in commit fae21a5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - P1
+     - pa_pair's tapped gnd spines, 1 um of Metal1 on both edges, touched the Metal1 that tia and
+       pa_out bring to the seams. At the floorplan's corners vtrk, col, c3 and vcc of tia and
+       vtrk of pa_out joined gnd, so pa_out's sinks lost their bias and the supply was shorted.
+       No check saw it, because each cell was signed off alone.
+     - high
+     - The spines keep 0.35 um inside pa_pair's edges. That also clears a pSD notch (0.31 um)
+       with the npn13G2 cells that tia and pa_out place flush with the seams, which the row's DRC
+       found. ``layout/row.tcl`` places the five cells at the floorplan's corners, and
+       signoff/core.toml checks the row for DRC and LVS. On the layouts of 39d38bd the row fails
+       both.
+     - drc and lvs of row in signoff/core.toml; fault spine_at_edge (lvs:row).
+   * - P2
+     - dcoc's vcc strap (Metal1, top edge) and tia_ref's gnd strap (Metal1, bottom edge) met along
+       y = 72.0 from x 44.2 to 76.8, which shorted vcc to gnd.
+     - high
+     - tia_ref is placed at y = 73.0, 1 um above dcoc. The wire estimates of colref and vtrk do not
+       change at that scale.
+     - drc and lvs of row in signoff/core.toml.
+   * - P3
+     - on did not join by abutment: pa_pair's narrowed on ended 0.4 um above pa_out's on track.
+       col did not join either, because tia's col was Metal1 and pa_pair's Metal2 with no via at
+       the seam. spice/autia13.spice and doc/architecture.md said both joined.
+     - medium
+     - pa_pair narrows on at the lower edge of its track, at pa_out's height, as it does op. tia
+       takes col up to Metal2 at its edge through one via1 cut. pa_pair's op and on change from
+       9.3 and 9.6 fF to 9.4 and 9.6 fF.
+     - lvs of row in signoff/core.toml (col, op and on are inner nets of the row).
+   * - P4
+     - tia_ref's gnd strap was 3 um of Metal1 for 2.78 mA at ff_hot. The rise under RE1R was 1.7
+       to 7.2 mV, depending on where the top level feeds the strap, and colref follows it at
+       0.93 V/V (1.760440 V to 1.765085 V for 5 mV under RE1R, extracted tia_ref at tt). The
+       extraction holds no resistance, so no figure included this. The pedestal's margin is
+       11 mV.
+     - medium
+     - Metal2 doubles the strap, which halves its resistance. doc/architecture.md requires the
+       strap to be fed from above under RE1R and the stacks, and tia's and tia_ref's gnd to agree
+       within 2 mV at the top level.
+     - The review's ngspice run only. The offset bench does not model strap resistance.
+   * - P5
+     - The exception table listed pa_out's followers (1.3 mA a unit) against the npn13G2 cell's
+       collector contact as "the cell's own", while tia's Q1 units (1.5 mA) and tia_ref's Q1R
+       (1.47 mA) pass more through the same contact and were not listed. The review counted the
+       1.52 um base bar; the collector bar in the kit cell is 1.65 um by 0.16 um.
+     - medium
+     - doc/architecture.md counts the collector bar as the five contacts its length holds at
+       minimum pitch, 1.5 mA, and lists the three loads. All three are within it, so the
+       followers leave the exception table.
+     - Read in the kit cell's GDS and in the three layout scripts.
+   * - P6
+     - op and on both cross pa_out's p half, so on couples 0.55 fF to outp while op has none to
+       outn. With the follower's gain, on carries 8.6 fF and op 7.9 fF. The matching table called
+       the halves mirror images without saying that their input routes are not.
+     - medium
+     - Not rerouted. On pa_pair's 131 ohm loads the difference is 0.09 ps of time constant, and
+       it moves no DC figure. The matching table now names the devices as the mirrored part, and
+       the imbalance is stated beside the wire capacitance table.
+     - ac at every corner on the extracted cells.
+   * - P7
+     - At the seam pa_out's vcc strap meets pa_pair's over 1.57 um of Metal2 (3.1 mA) and its gnd
+       strap over 3.9 um of Metal1 (3.9 mA), against the 12.7 and 10.4 mA that its comments send
+       "from either end". pa_pair's gnd strap was 5 um of Metal1 (5 mA) for a 7 mA tail that its
+       comment sent from one end.
+     - medium
+     - pa_pair's gnd strap is Metal1 and Metal2 (15 mA). doc/architecture.md requires each cell's
+       straps to be fed at the cell, not through a neighbour, and pa_out's at its right end or
+       from above.
+     - Read in the layout scripts.
+   * - P8
+     - doc/architecture.md said that every port is on the edge that faces the cell it joins, but
+       tia_ref's vcas and ibn are on its left edge, which faces no cell.
+     - low
+     - The sentence says that these pins lie on the way of the bias lines to tia's and dcoc's
+       left edges. Both nets are DC, and their wire estimates allow for the route.
+     - Read.
+   * - P9
+     - doc/architecture.md said that every resistor of tia_ref is at its tia counterpart's length,
+       but RCR is 3.73 um against 3.7 um.
+     - low
+     - The table gives RCR's length and its reason (the kit model's width offset, which makes
+       the ratio 4.01 at 3.73 um and 3.98 at 3.7 um).
+     - Read.
+   * - P10
+     - The outputs were said to run 65.2 um on 2 um of Metal5, but only 47.6 um of outp and
+       43.6 um of outn are Metal5; the rest is 2 um of Metal4.
+     - low
+     - The table says Metal4 and Metal5.
+     - Read.

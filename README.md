@@ -23,11 +23,12 @@ post-amplifier.
 - `cells/` - the leaf cells as xschem schematics and symbols (one block a file): `tia`, `tia_ref`,
   `pa_pair`, `pa_out`, `agc`, `dcoc`, `bias`. Each device carries the reason for its size beside it.
 - `spice/` - assemblies: `core.spice` (tia + pa_pair), `autia13.spice` (top: ports
-  `pd outp outn vcc gnd`, with the estimated wires between the cells), `lpeak.spice`; and the
-  bench-side `pd_model.spice`.
+  `pd outp outn vcc gnd`, with the estimated wires between the cells), `row.spice` (the five
+  drawn cells as the floorplan joins them), `lpeak.spice`; and the bench-side `pd_model.spice`.
 - `layout/` - the drawn cells: one Magic Tcl script for each of `tia`, `pa_pair`, `pa_out`,
-  `tia_ref` and `dcoc`, `cell.tcl` with the drawing procedures they share, and `extblock.py`,
-  which adds the resistor markers that Magic leaves out of its GDS.
+  `tia_ref` and `dcoc`, `cell.tcl` with the drawing procedures they share, `row.tcl`, which
+  places the five at their floorplan corners, and `extblock.py`, which adds the resistor markers
+  that Magic leaves out of its GDS.
 - `benches/` - ngspice decks and command benches, one for each row of the specification.
 - `autia13/` - measurement code (THD, PAM4 eye and symbol decisions, RLM, phase margin, noise
   integration, settling) and the behavioural model (`model.py`), with their tests in `tests/`.
@@ -35,19 +36,19 @@ post-amplifier.
   the model's long records.
 - `signoff/` - the sign-off configurations (`autia13.toml` at the specification's corners,
   `crossings.toml` at the crossings of its ranges, `core.toml` for the drawn core of tia and
-  pa_pair, and `pa_out.toml`, `tia_ref.toml` and `dcoc.toml`, each of which signs off one drawn
+  pa_pair and for the row of drawn cells, and `pa_out.toml`, `tia_ref.toml` and `dcoc.toml`, each of which signs off one drawn
   cell), the locked limits copies, and `pending`, the open items.
 - `doc/` - the datasheet (`datasheet.md`, with its plots in `plots/`), the architecture
   (`architecture.md`), the review table (`design_review.rst`), the design notes, the
   crossing-corner results (`crossings.md`), the model's long records (`model_records.md`), and
-  pictures of the five drawn cells and of the tia and pa_pair schematics.
+  pictures of the five drawn cells, of their row and of the tia and pa_pair schematics.
 
 ## Results
 
 Every whole-circuit figure below is simulated with tia, pa_pair, pa_out, tia_ref and dcoc
 extracted from their layouts, capacitance only, agc and bias from their schematics, and the
 estimated wires between the cells of `spice/autia13.spice`. The figures come from `signoff run`
-of each configuration on commit 8378850, which the datasheet (`doc/datasheet.md`) also quotes.
+of each configuration on commit fae21a5, which the datasheet (`doc/datasheet.md`) also quotes.
 Offset is the worst of 30 mismatch samples at each corner. signoff's own table says "on the
 schematic" for the whole-circuit rows, because agc and bias have no layout. The rows at the four
 crossing corners are in `doc/crossings.md`.
@@ -55,9 +56,9 @@ crossing corners are in `doc/crossings.md`.
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | Zt at 100 MHz, full gain (dBohm) | >= 50 | 55.63 | 55.47 | 55.63 | extracted cells |
-| -3 dB bandwidth, full gain (GHz) | >= 7 | 11.39 | 9.78 | 13.07 | extracted cells |
-| core_bw, core.toml (GHz) | >= 7 | 11.69 | 10.03 | 13.40 | tia and pa_pair extracted |
-| pa_out_bw, pa_out.toml (GHz) | >= 7 | 11.40 | 9.79 | 13.07 | pa_out, tia and pa_pair extracted |
+| -3 dB bandwidth, full gain (GHz) | >= 7 | 11.38 | 9.78 | 13.06 | extracted cells |
+| core_bw, core.toml (GHz) | >= 7 | 11.68 | 10.03 | 13.39 | tia and pa_pair extracted |
+| pa_out_bw, pa_out.toml (GHz) | >= 7 | 11.39 | 9.78 | 13.06 | pa_out, tia and pa_pair extracted |
 | peaking, full gain (dB) | <= 2 | 0.18 | 0.11 | 0.29 | extracted cells |
 | peaking, fully reduced gain (dB) | <= 2 | 1.21 | 1.16 | 1.28 | extracted cells |
 | input-referred noise, 0.1 to 7 GHz (pA/rtHz) | <= 20 | 11.7 | 11.0 | 12.6 | extracted cells |
@@ -69,7 +70,7 @@ crossing corners are in `doc/crossings.md`.
 | HBT Vce, largest (V) | <= 1.5 | 1.38 | 1.37 | 1.30 | extracted cells |
 | PAM4 eye at 25 Gb/s (%) | >= 50 | 96.5 | | | extracted cells |
 | PAM4 symbol errors | 0 | 0 | 0 | 0 | extracted cells |
-| TIA loop phase margin, worst crossover (deg) | >= 45 | 79.4 | 73.6 | 60.9 | extracted cells |
+| TIA loop phase margin, worst crossover (deg) | >= 45 | 79.3 | 73.6 | 60.9 | extracted cells |
 | offset loop phase margin (deg) | >= 60 | 85.0 | 85.8 | 83.8 | extracted cells |
 | integrator amplifier phase margin (deg) | >= 45 | 67.4 | 68.0 | 65.4 | extracted cells |
 | gain-control loop phase margin (deg) | >= 60 | 84.5 | 82.9 | 86.3 | extracted cells |
@@ -81,13 +82,14 @@ crossing corners are in `doc/crossings.md`.
 Every row is met. The PAM4 eye is 95.9 % at ss_cold and 93.3 % at ff_hot. The largest HBT Vce is
 QA's when light comes on already carrying 500 uApp, a case that the vce bench runs beside the
 plain step of the average. At the four crossing corners (`make crossings`, that is `signoff run
-signoff/crossings.toml`, on commit 8378850) every row holds too: the largest Vce is 1.46 V (QA,
+signoff/crossings.toml`, on commit fae21a5) every row holds too: the largest Vce is 1.46 V (QA,
 ss_hot_high_supply, light on), Zt is 53.6 dBohm or more, the bandwidth 10.2 GHz or more, the
-reduced-gain peaking 1.36 dB or less and the noise 13.3 pA/rtHz or less.
+reduced-gain peaking 1.35 dB or less and the noise 13.3 pA/rtHz or less.
 
 Drawing pa_out, tia_ref and dcoc took the bandwidth from 11.68 / 10.03 / 13.39 GHz (tt / ss_cold /
 ff_hot, with only tia and pa_pair drawn and pa_out's 20 fF estimate to the pad, the runs of commit 99bb1c6) to
-11.39 / 9.78 / 13.07 GHz. Almost all of it is pa_out's op and on routes, which are made equal in
+11.39 / 9.78 / 13.07 GHz (commit 8378850), and joining the cells at their seams (commit fae21a5,
+`doc/design_review.rst`, review of the drawn signal path) to 11.38 / 9.78 / 13.06 GHz. Almost all of it is pa_out's op and on routes, which are made equal in
 length (`doc/architecture.md`, drawn cells). tia_ref and dcoc move no AC figure by more than
 0.01 GHz or 0.01 pA/rtHz. The offset's worst sample moved from 4.96 to 4.49 mV, because the
 extracted cells number their devices and the mismatch draws follow the numbering. Without
@@ -107,11 +109,15 @@ device at tt is in the datasheet.
 | pa_out | 89.2 x 52.8 | no violation | 8 devices, 8 ports match | `doc/layout_pa_out.png` |
 | tia_ref | 108.9 x 65.2 | no violation | 20 devices, 6 ports match | `doc/layout_tia_ref.png` |
 | dcoc | 76.8 x 72.0 | no violation | 20 devices, 6 ports match | `doc/layout_dcoc.png` |
+| row of the five | 339.1 x 140.0 | no violation | 75 devices, 11 ports match | `doc/layout_row.png` |
 
 The results are from `signoff run` of `signoff/core.toml`, `pa_out.toml`, `tia_ref.toml` and
-`dcoc.toml` on commit 8378850, each with SIGNOFF PASS. Antenna and density rules are not run on
-these cells. Two planted faults touch the layouts: the pair's collector straps crossed
-(`tests/faults/pair_straps_crossed.patch`) is caught by LVS, and pa_out's sink resistors a tenth
+`dcoc.toml` on commit fae21a5, each with SIGNOFF PASS. Antenna and density rules are not run on
+these cells. The row places the five cells at the floorplan's corners (`layout/row.tcl`), so that
+its DRC and LVS see what meets at each seam. Three planted faults touch the layouts: the pair's
+collector straps crossed (`tests/faults/pair_straps_crossed.patch`) is caught by LVS of pa_pair,
+pa_pair's gnd spines drawn out to its edges (`tests/faults/spine_at_edge.patch`) by LVS of the
+row, and pa_out's sink resistors a tenth
 as wide in both schematic and layout (`tests/faults/sink_resistor_decade.patch`) by the THD row.
 The floorplan, the matching of each cell and the current densities of its wires are described in
 `doc/architecture.md`.

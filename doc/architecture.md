@@ -59,18 +59,27 @@ dcoc's CF and tia_ref's CFL need.
 |---|---|---|
 | tia | 76.3 x 30.8 | Rf's halves side by side with Mg, Rs and the bootstrap capacitor at their midpoint; Re1 straight under Q1 into the gnd strap; the snubber at the in pin |
 | pa_pair | 96.8 x 57.3 | QA and QB common-centroid (A B B A) between dummies; REA and REB each drawn as two halves placed A B B A under the pair, every emitter on its own half and all four tail ends on one track; the tail's 12 units in one row between dummies, centred on that track; the loads side by side under RCM |
-| pa_out | 89.2 x 52.8 | the two halves mirror images about the cell's axis, each a row of four followers over three rows of three sinks with dummies at every row end, and RESP and RESN straight under their sinks into the gnd strap; RCC and CFC on the axis; op and on each routed 55.7 um, outp and outn each 65.2 um on 2 um of Metal5 |
-| tia_ref | 108.9 x 65.2 | Q2R over Q1R and Q3R over Q3RS as single npn13G2 cells stacked as in tia's columns; RE1R straight under Q1R into the gnd strap; every resistor at its tia counterpart's length and orientation with a quarter of its width; MP2R two of tia's 10 um fingers; CCR, CTRK and CFL beside the core |
+| pa_out | 89.2 x 52.8 | the devices of the two halves mirror images about the cell's axis, each a row of four followers over three rows of three sinks with dummies at every row end, and RESP and RESN straight under their sinks into the gnd strap; RCC and CFC on the axis; op and on each routed 55.7 um, outp and outn each 65.2 um on 2 um of Metal4 and Metal5 |
+| tia_ref | 108.9 x 65.2 | Q2R over Q1R and Q3R over Q3RS as single npn13G2 cells stacked as in tia's columns; RE1R straight under Q1R into the gnd strap; every resistor at its tia counterpart's orientation with a quarter of its width and at its length, except RCR, which is 3.73 um against 3.7 um for the kit model's width offset; MP2R two of tia's 10 um fingers; CCR, CTRK and CFL beside the core |
 | dcoc | 76.8 x 72.0 | MI1 and MI2 each two 20 um halves placed A B B A on one tail, with MP1 on one side and a dummy half on the other; RIM and RIP each three straight 31.9 um rhigh segments in series, mirrored about the middle; CIM and CIP side by side in one orientation; QS, RE and RPED on the right edge at the in pin |
 
 Every cell has vcc along the top and gnd along the bottom as wide straps, and each port on the
 edge that faces the cell it joins. In tia, in, vcas and ibn are on the left edge, col, c3 and vtrk
-on the right edge toward pa_pair and pa_out, and vagc on the top edge. fb is labelled inside the
+on the right edge toward pa_pair and pa_out, and vagc on the top edge. col rises to Metal2 at the
+edge, where it meets pa_pair's col track. fb is labelled inside the
 cell, because nothing outside it connects there. In pa_pair, col, colref and vtrk are on the left
 edge and op and on, of equal length and width, on the right edge toward pa_out. pa_out takes op,
 on, vfc and vtrk on its left edge and gives outp and outn on its right edge. tia_ref gives colref
-and vtrk on its right edge and takes vcas and ibn on its left. dcoc has in on its right edge,
+and vtrk on its right edge and takes vcas and ibn on its left, where the bias lines pass on their
+way to tia's and dcoc's left edges. dcoc has in on its right edge,
 facing tia's in, and outp, outn and ibn on its left edge.
+
+The straps are sized for each cell's own current and must be fed by the top level at the cell,
+not through a neighbour. At the seam pa_out's vcc strap meets pa_pair's over 1.6 um only, so
+pa_out is fed at its right end or from above. tia_ref's gnd strap, Metal1 and Metal2, must be fed
+from above at x 17 to 36, under RE1R and the stacks, because colref follows the gnd under RE1R at
+0.93 V/V. The top-level gnd at tia's Re1 and at tia_ref's RE1R must agree within 2 mV, a fifth of
+the pedestal's margin (see Offset loop range).
 
 Wires and vias that carry DC are sized for the current densities of the SG13G2 Process
 Specification (section 2.15, at 105 degC) at ff_hot: 1 mA/um on Metal1, 2 mA/um on Metal2 to
@@ -80,8 +89,11 @@ Metal5, 0.4 mA a via cut and 0.3 mA a contact. These exceptions remain:
 |---|---|---|
 | tia, each of Rc's generated heads (11 contacts) | 4.0 mA (2.9 mA) | 3.3 mA |
 | tia_ref, each of RCR's generated heads (3 contacts, 1 um wide) | 1.0 mA (0.72 mA) | 0.9 mA |
-| pa_out, the collector contact bar inside the kit's npn13G2 cell, each follower unit | 1.3 mA (0.93 mA) | the cell's own |
 | tia, the 2.5 um vcc and gnd straps | must be fed along their length from above | |
+
+The kit's npn13G2 cell contacts its collector through one bar of 1.65 um by 0.16 um. It is
+counted here as the five contacts that its length holds at minimum pitch, 1.5 mA. tia's Q1 units
+carry 1.5 mA each at ff_hot, tia_ref's Q1R 1.47 mA and pa_out's follower units 1.3 mA.
 
 pa_out's RCC carries both followers and tia's Q3, 12.7 mA at ff_hot, so it is 16 um wide and
 5.07 um long for 47 contacts a head.
@@ -97,13 +109,13 @@ only):
 | tia cn | 5.4 | 18.4 |
 | tia mid | 4.2 | 9.8 |
 | tia c3 | 4.1 | 5.5 |
-| pa_pair col, colref | 3.0, 3.3 | 7.3, 6.3 |
-| pa_pair op, on | 5.6, 5.9 | 9.3, 9.6 |
+| pa_pair col, colref | 3.0, 3.3 | 7.2, 6.3 |
+| pa_pair op, on | 5.5, 5.7 | 9.4, 9.6 |
 | pa_pair t (tail) | 18.1 | 22.5 |
 | pa_out op, on | 4.5, 4.2 | 8.3, 8.1 |
 | pa_out outp, outn | 9.3, 9.7 | 25.4, 24.6 |
 | pa_out vfc | 23.6 | 35.8 |
-| tia_ref colref, vtrk | 21.3, 16.6 | 24.5, 21.2 |
+| tia_ref colref, vtrk | 21.3, 16.6 | 24.6, 21.2 |
 | dcoc in | 0.7 | 0.9 |
 | dcoc outp, outn | 0.2, 0.2 | 0.2, 0.2 |
 | dcoc vm, vp | 8.6, 10.9 | 25.0, 23.9 |
@@ -111,25 +123,30 @@ only):
 
 In all, tia has 123 fF, pa_pair 159 fF, pa_out 161 fF, tia_ref 122 fF and dcoc 202 fF of wire
 capacitance. The drawn pair costs 0.2 to 0.4 GHz of bandwidth, almost all of it from the load on
-op and on. The drawn pa_out costs another 0.24 GHz at ss_cold (10.04 to 9.80 GHz with tia and
-pa_pair extracted), almost all of it from its op and on routes, which are made equal in length
-rather than short. tia_ref's colref and vtrk and dcoc's vm, vp, out and bs are slow nodes with
+op and on. The drawn pa_out costs another 0.25 GHz at ss_cold (core_bw 10.03 GHz against pa_out_bw
+9.78 GHz in the runs of commit fae21a5, both with tia and pa_pair extracted), almost all of it from its op and on routes, which are made equal in length
+rather than short. Both enter at pa_out's left edge and cross its p half, so on passes the
+follower that drives outp and couples 0.55 fF to it, while op has no coupling to outn. With the
+follower's gain of about 0.9, on carries 8.6 fF against 7.9 fF on op. On pa_pair's 131 ohm loads
+that is a 0.09 ps difference in time constant. tia_ref's colref and vtrk and dcoc's vm, vp, out and bs are slow nodes with
 0.3 to 4.9 pF of their own.
 
 ## Floorplan
 
-No top level is drawn. The cells are placed in one row so that the fast nets join by abutment,
-and the estimated wires between them are in `spice/autia13.spice`, at 0.06 fF/um, which is Magic's
+No top level is drawn. The cells are placed in one row so that the fast nets join by abutment.
+`layout/row.tcl` places the five drawn cells at these corners, and signoff/core.toml checks the
+row for DRC and LVS against `spice/row.spice`, with the nets that the top level still routes as
+ports in labelled pieces. The estimated wires between them are in `spice/autia13.spice`, at 0.06 fF/um, which is Magic's
 extraction coefficients for a 0.5 um Metal5 route over the substrate (7.1 aF/um2 of area and
 27.5 aF/um of each edge).
 
 | cell | lower left corner (um) | joins |
 |---|---|---|
 | dcoc | 0, 0 | in at its right edge meets tia's in |
-| tia | 76.8, 6.85 | col meets pa_pair's col |
-| pa_pair | 153.1, -1.81 (its left edge) | op and on meet pa_out's within 0.8 um |
+| tia | 76.8, 6.85 | col meets pa_pair's col on Metal2 |
+| pa_pair | 153.1, -1.81 (its left edge) | op and on meet pa_out's on Metal3 |
 | pa_out | 249.9, -0.71 (its left edge) | outp and outn leave on the right toward the load |
-| tia_ref | 44.2, 72.0 | colref and vtrk run down the boundary with pa_pair |
+| tia_ref | 44.2, 73.0 | colref and vtrk run down the boundary with pa_pair; 1 um above dcoc, whose vcc strap faces tia_ref's gnd |
 | bias, agc | above pa_pair and pa_out | |
 
 | net | route | estimate |

@@ -35,9 +35,9 @@ block has no layout.
 | Row | Limit | Unit | ss_cold_fast_passives | ff_hot_low_supply | ss_hot_high_supply | ff_cold_slow_passives | Status |
 |---|---|---|---|---|---|---|---|
 | zt_100mhz | >= 50 | dBohm | 53.57 | 55.1 | 55.78 | 57.64 | met on the schematic |
-| bw_3db | >= 7 | GHz | 11.1 | 12.66 | 10.23 | 11.57 | met on the schematic |
-| peaking_full | <= 2 | dB | 0.1397 | 0.2361 | 0.2283 | 0.1391 | met on the schematic |
-| peaking_reduced | <= 2 | dB | 1.2 | 1.238 | 1.355 | 1.043 | met on the schematic |
+| bw_3db | >= 7 | GHz | 11.09 | 12.65 | 10.22 | 11.56 | met on the schematic |
+| peaking_full | <= 2 | dB | 0.1399 | 0.2363 | 0.2284 | 0.1392 | met on the schematic |
+| peaking_reduced | <= 2 | dB | 1.198 | 1.235 | 1.352 | 1.04 | met on the schematic |
 | noise_avg | <= 20 | pA/rtHz | 11.63 | 12.53 | 13.26 | 10.05 | met on the schematic |
 | offset | <= 10 | mV | 0.01544 | 0.03258 | 0.05023 | 0.01097 | met on the schematic |
 | startup | <= 20 | us | 1.584 | 0 | 3.386 | 3.674 | met on the schematic |
@@ -48,5 +48,5 @@ Open rows stand in `signoff/pending`.
 ## Origin
 
 Written by `tools/crossings_table.py` after `make crossings` (`signoff run signoff/crossings.toml`),
-from signoff's `spec/values.csv` and `spec/table.md`. Commit dd4ec4b, run of
-2026-12-23 11:13 UTC.
+from signoff's `spec/values.csv` and `spec/table.md`. Commit fae21a5 with local changes, run of
+2026-12-23 16:56 UTC.

@@ -59,7 +59,7 @@ transistors, best-case passives).
 Unless a row says otherwise, the figures are from the transistors with the five drawn cells (tia,
 pa_pair, pa_out, tia_ref and dcoc) extracted from their layouts (capacitance only), agc and bias
 from their schematics, and the estimated wires between the cells. They come from `signoff run`
-of each configuration in `signoff/` on commit 8378850. Min and max are over the three corners, and typ is tt. Model figures come from the model
+of each configuration in `signoff/` on commit fae21a5. Min and max are over the three corners, and typ is tt. Model figures come from the model
 bench of the same run (`model` in the source column). The limit column gives the specification's
 bound.
 
@@ -67,18 +67,18 @@ bound.
 |---|---|---|---|---|---|---|---|
 | transimpedance | 100 MHz, full gain | 55.47 | 55.63 | 55.63 | dBohm | >= 50 | extracted cells |
 | transimpedance | 100 MHz, fully reduced gain | 47.64 | 47.94 | 48.08 | dBohm | | extracted cells |
-| -3 dB bandwidth | full gain | 9.78 | 11.39 | 13.07 | GHz | >= 7 | extracted cells |
+| -3 dB bandwidth | full gain | 9.78 | 11.38 | 13.06 | GHz | >= 7 | extracted cells |
 | gain peaking | full gain | 0.11 | 0.18 | 0.29 | dB | <= 2 | extracted cells |
 | gain peaking | fully reduced gain | 1.16 | 1.21 | 1.28 | dB | <= 2 | extracted cells |
 | input-referred noise | average, 0.1 to 7 GHz, full gain | 11.0 | 11.7 | 12.6 | pA/rtHz | <= 20 | extracted cells |
 | THD | 1 GHz, 500 uApp on 250 uA, gain control settled | 0.34 | 0.34 | 0.73 | % | <= 5 | extracted cells |
 | output offset | after the offset loop, 0 to 500 uA, worst of 30 mismatch samples | 4.4 | 4.5 | 4.5 | mV | <= 10 | extracted cells |
 | supply power | tt, worst of 0 and 500 uA | | 52.8 | | mW | <= 75 | extracted cells |
-| supply current | at rest (op bench, commit 8378850) | 14.6 | 21.1 | 29.6 | mA | | extracted cells |
+| supply current | at rest (op bench, commit 8378850, whose cells differ only in wire capacitance) | 14.6 | 21.1 | 29.6 | mA | | extracted cells |
 | largest HBT Vce | DC, 500 uApp signal, 0 <-> 500 uA steps, with and without 500 uApp | 1.30 | 1.38 | 1.38 | V | <= 1.5 | extracted cells |
 | PAM4 eye opening | 25 Gb/s, 500 uApp on 250 uA, PRBS7 | 93.3 | 96.5 | 96.5 | % | >= 50 at tt | extracted cells |
 | PAM4 symbol errors | as above | 0 | 0 | 0 | | 0 | extracted cells |
-| TIA loop phase margin | worst crossover of full and reduced gain and the replica | 60.9 | 79.4 | 79.4 | deg | >= 45 | extracted cells |
+| TIA loop phase margin | worst crossover of full and reduced gain and the replica | 60.9 | 79.3 | 79.3 | deg | >= 45 | extracted cells |
 | offset loop phase margin | 0 to 500 uA | 83.8 | 85.0 | 85.8 | deg | >= 60 | extracted cells |
 | integrator amplifier phase margin | | 65.4 | 67.4 | 68.0 | deg | >= 45 | extracted cells |
 | gain-control loop phase margin | over its control range | 82.9 | 84.5 | 86.3 | deg | >= 60 | extracted cells |
@@ -89,8 +89,8 @@ bound.
 
 Each drawn cell also has a configuration of its own, with that cell and the drawn core (tia and
 pa_pair) extracted and the other blocks from their schematics: core_bw (`signoff/core.toml`) is
-10.03 / 11.69 / 13.40 GHz at ss_cold / tt / ff_hot, pa_out_bw (`signoff/pa_out.toml`) 9.79 /
-11.40 / 13.07 GHz, and tia_ref_offset and dcoc_offset (`signoff/tia_ref.toml`, `signoff/dcoc.toml`,
+10.03 / 11.68 / 13.39 GHz at ss_cold / tt / ff_hot, pa_out_bw (`signoff/pa_out.toml`) 9.78 /
+11.39 / 13.06 GHz, and tia_ref_offset and dcoc_offset (`signoff/tia_ref.toml`, `signoff/dcoc.toml`,
 without mismatch) 0.031 mV or less. The supply current is from the op bench (`signoff sim
 signoff/autia13.toml op --corner tt,ss_cold,ff_hot` at commit 8378850). At 2.375 V (ss_cold) the
 14.6 mA is 34.8 mW, and at 2.625 V (ff_hot) the 29.6 mA is 77.7 mW. The power row
@@ -100,7 +100,7 @@ about 300 mVpp, below the gain control's threshold, so the THD row is measured w
 ## Transimpedance and noise
 
 The plots are drawn by `tools/datasheet_plots.py` and `benches/eye_plot.py` (`make
-datasheet-plots`). The eye at tt below is from the signoff run of commit 8378850 above. The other
+datasheet-plots`). The eye at tt below is from the signoff run of commit 8378850, whose eye figures the run of fae21a5 repeats. The other
 plots are from the run of commit 99bb1c6 and the settle run below, before pa_out, tia_ref and dcoc
 were drawn, which moved the bandwidth by 0.3 GHz or less and the noise by 0.05 pA/rtHz.
 
@@ -210,10 +210,12 @@ capacitance is extracted into every whole-circuit figure above. agc and bias are
 their schematics. Antenna and density rules are not run on these cells. No tool here measures
 current density in the wires. They are sized by hand for the process specification's limits at
 ff_hot, with the exceptions listed in `doc/architecture.md` (drawn cells): the generated heads of
-tia's Rc and of tia_ref's RCR, the kit npn13G2 cell's own collector contact in pa_out's
-followers, and tia's 2.5 um vcc and gnd straps, which the level above must feed along their
-length. No top level is drawn. The wires between the cells are estimates in
-`spice/autia13.spice` for the floorplan in `doc/architecture.md`, 29 fF on each output the largest.
+tia's Rc and of tia_ref's RCR, and tia's 2.5 um vcc and gnd straps, which the level above must
+feed along their length. Every cell's straps must be fed at the cell, and tia_ref's gnd under its
+RE1R, within 2 mV of tia's gnd under Re1. No top level is drawn. The five cells are placed in a
+row at the floorplan's corners (`layout/row.tcl`, 339.1 x 140.0 um), which signoff/core.toml
+checks for DRC and LVS so that the seams join only what they must. The wires between the cells
+are estimates in `spice/autia13.spice`, 29 fF on each output the largest.
 
 | cell | size (um) | devices | wire capacitance |
 |---|---|---|---|
@@ -232,6 +234,8 @@ length. No top level is drawn. The wires between the cells are estimates in
 ![tia_ref layout](layout_tia_ref.png)
 
 ![dcoc layout](layout_dcoc.png)
+
+![the row of drawn cells](layout_row.png)
 
 ![tia schematic](schematic_tia.png)
 

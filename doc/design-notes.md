@@ -292,3 +292,12 @@ Each entry names the run that showed it (a scratch ngspice run of the cells at t
     fits a power law of slope -235 there and overflows. Fix: the noise bench and the model bench
     write the noise1 densities by device and integrate them in meas.noise_by_device, as the total
     is integrated. The whole circuit at tt gives 11.71 pA/rtHz by either sum.
+36. **The floorplan shorted vcc, vtrk and vfc to gnd.** Each drawn cell was signed off alone, so
+    nothing looked at the seams. Placed at the floorplan's corners, pa_pair's tapped gnd spines
+    (Metal1 to both edges) touched tia's vcc strap and its vtrk, col and c3 pins and pa_out's
+    vtrk pin, dcoc's vcc strap met tia_ref's gnd strap along their common edge, and on and col
+    did not join at all (0.4 um apart, and Metal1 against Metal2). Fix: the spines keep 0.35 um
+    inside pa_pair's edges (which also clears a 0.31 um pSD notch against the kit npn13G2 cells
+    that tia and pa_out place flush with their edges), tia_ref sits 1 um above dcoc, pa_pair's on
+    and tia's col meet their neighbours' tracks, and `layout/row.tcl` assembles the five cells,
+    whose DRC and LVS are part of signoff/core.toml.
