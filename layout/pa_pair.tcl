@@ -38,10 +38,10 @@ rect psc -48.0 1.0 48.0 4.0
 rect metal1 $xl 0 $xr $ygnd
 rect metal2 $xl 0 $xr $ygnd
 rect via1 [expr {$xl+0.3}] 0.3 [expr {$xr-0.3}] 0.8
-foreach {x inner} {-47.75 -47.4  47.75 47.4} {
+foreach {x outer inner} {-47.75 -48.05 -47.4  47.75 48.05 47.4} {
   rect psd [expr {$x-0.3}] 0.8 [expr {$x+0.3}] [expr {$yrl-1.0}]
   rect psc [expr {$x-0.15}] 1.0 [expr {$x+0.15}] [expr {$yrl-1.2}]
-  rect metal1 [expr {$x < 0 ? $x-0.3 : $x+0.3}] 0 $inner [expr {$yrl+0.3}]
+  rect metal1 $outer 0 $inner [expr {$yrl+0.3}]
 }
 
 # tail emitter resistor RET as two 12 um halves in parallel, same orientation

@@ -13,9 +13,10 @@ place tia_ref 44.2 73.0
 # ports, one label on every piece that the top level joins
 pin in metal1 76.8 14.39 77.3 14.63
 pin vagc metal2 90.77 37.15 91.17 37.65
-foreach {x1 y1 x2 y2} {0 69.5 1 72  76.8 35.15 77.8 37.65  153.1 50.49 154.1 55.49
-                       338.1 45.66 339.1 52.06  44.2 135.2 45.2 138.2} {
-  pin vcc [expr {$x1 == 153.1 || $x1 == 338.1 ? "metal2" : "metal1"}] $x1 $y1 $x2 $y2
+foreach {layer x1 y1 x2 y2} {metal1 0 69.5 1 72  metal1 76.8 35.15 77.8 37.65
+                             metal2 153.1 50.49 154.1 55.49  metal2 338.1 45.66 339.1 52.06
+                             metal1 44.2 135.2 45.2 138.2} {
+  pin vcc $layer $x1 $y1 $x2 $y2
 }
 foreach {x1 y1 x2 y2} {0 0 1 2.5  76.8 6.85 77.8 9.35  153.1 -1.81 154.1 3.19
                        44.2 73.0 45.2 76.0} {
