@@ -67,7 +67,7 @@ crossing corners are in `doc/crossings.md`.
 | tia_ref_offset, tia_ref.toml, no mismatch (mV) | <= 10 | 0.018 | 0.020 | 0.031 | tia_ref, tia and pa_pair extracted |
 | dcoc_offset, dcoc.toml, no mismatch (mV) | <= 10 | 0.018 | 0.020 | 0.031 | dcoc, tia and pa_pair extracted |
 | supply power (mW) | <= 75 | 52.8 | | | extracted cells |
-| HBT Vce, largest (V) | <= 1.5 | 1.38 | 1.37 | 1.30 | extracted cells |
+| HBT Vce, largest, vcc within its range (V) | <= 1.5 | 1.38 | 1.37 | 1.30 | extracted cells |
 | PAM4 eye at 25 Gb/s (%) | >= 50 | 96.5 | | | extracted cells |
 | PAM4 symbol errors | 0 | 0 | 0 | 0 | extracted cells |
 | TIA loop phase margin, worst crossover (deg) | >= 45 | 79.3 | 73.6 | 60.9 | extracted cells |
@@ -84,7 +84,9 @@ QA's when light comes on already carrying 500 uApp, a case that the vce bench ru
 plain step of the average. At the four crossing corners (`make crossings`, that is `signoff run
 signoff/crossings.toml`, on commit fae21a5) every row holds too: the largest Vce is 1.46 V (QA,
 ss_hot_high_supply, light on), Zt is 53.6 dBohm or more, the bandwidth 10.2 GHz or more, the
-reduced-gain peaking 1.35 dB or less and the noise 13.3 pA/rtHz or less.
+reduced-gain peaking 1.35 dB or less and the noise 13.3 pA/rtHz or less. There the offset is
+measured without mismatch; with mismatch at slow transistors and 85 C, some samples exceed 10 mV
+of offset with no light.
 
 Drawing pa_out, tia_ref and dcoc took the bandwidth from 11.68 / 10.03 / 13.39 GHz (tt / ss_cold /
 ff_hot, with only tia and pa_pair drawn and pa_out's 20 fF estimate to the pad, the runs of commit 99bb1c6) to

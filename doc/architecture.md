@@ -261,4 +261,6 @@ as current through Rf. At no photocurrent only the pedestal can push current thr
 direction that the sink cannot. The pedestal (15.6 kohm rppd from vcc into in, 100 uA at tt)
 covers about 50 mV at col at 2.375 V with Rf = 0.6 kohm, against pairing offsets (replica minus
 pair) of 14 to 18 mV, one standard deviation over 30 mismatch samples at each corner, and 39 mV
-at most. The offset bench prints both pairing figures for each sample.
+at most. The offset bench prints both pairing figures for each sample. At slow transistors and
+85 C the pedestal covers less, so with no light a few mismatch samples leave the sink at zero
+current and the offset above 10 mV, and the loop regains its range once light arrives.
