@@ -85,7 +85,7 @@ plain step of the average. At the four crossing corners (`make crossings`, that 
 signoff/crossings.toml`, on commit fae21a5) every row holds too: the largest Vce is 1.46 V (QA,
 ss_hot_high_supply, light on), Zt is 53.6 dBohm or more, the bandwidth 10.2 GHz or more, the
 reduced-gain peaking 1.35 dB or less and the noise 13.3 pA/rtHz or less. There the offset is
-measured without mismatch; with mismatch at slow transistors and 85 C, some samples exceed 10 mV
+measured without mismatch. With mismatch at slow transistors and 85 C, some samples exceed 10 mV
 of offset with no light.
 
 Drawing pa_out, tia_ref and dcoc took the bandwidth from 11.68 / 10.03 / 13.39 GHz (tt / ss_cold /

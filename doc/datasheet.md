@@ -52,8 +52,9 @@ A constant-gm bias cell with a start-up path feeds every block.
 | supply ramp, vcc from 0 to 2.375 V | 10 | | | us |
 
 A faster rise, such as one of 100 ns, fails the largest HBT Vce row, because tia's cascode carries
-nearly the whole supply until the bias starts. Below vcc's range, before the bias starts, an HBT
-of tia or tia_ref carries nearly the whole supply.
+nearly the whole supply until the bias starts. The same happens below vcc's range on any ramp, where
+an HBT of tia or tia_ref carries nearly the whole supply before the bias starts, so the row is
+stated with vcc within its range.
 
 The three corners are tt (2.5 V, 27 C, typical models), ss_cold (2.375 V, -20 C, slow
 transistors, worst-case resistors, capacitors and HBTs) and ff_hot (2.625 V, 85 C, fast

@@ -301,3 +301,16 @@ Each entry names the run that showed it (a scratch ngspice run of the cells at t
     that tia and pa_out place flush with their edges), tia_ref sits 1 um above dcoc, pa_pair's on
     and tia's col meet their neighbours' tracks, and `layout/row.tcl` assembles the five cells,
     whose DRC and LVS are part of signoff/core.toml.
+37. **A fast supply edge overstresses tia's cascode.** Whole-circuit runs of bb21511 with vcc
+    ramped from 0 in 100 ns or 10 ns, outside the project's benches, left tia's Q2 well above
+    1.5 V of Vce for tens of nanoseconds with vcc already in range. Cause: the bias has not
+    started when vcc arrives, so vcas is still low and col sits at vcc through Rc. Ramps of 1 us
+    and slower stay at the figure at rest. Fix: no circuit change. The datasheet's operating
+    conditions require a ramp of 10 us or more, as the start-up bench runs.
+38. **Offset above 10 mV with mismatch at slow transistors and 85 C.** A fixed-seed mismatch run
+    of bb21511 at ss, 85 C and no light, outside CI, put a few samples above 10 mV, while the
+    same corners without mismatch stay far below it. Cause: the pedestal covers less there, so
+    for a large pairing offset the sink stops at zero current. Once light arrives the loop has
+    its range again. Fix: none, because the row binds at the three corners of the
+    specification, where every sample run there holds. The README, the datasheet and the
+    architecture state it.
