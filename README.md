@@ -50,8 +50,9 @@ extracted from their layouts, capacitance only, agc and bias from their schemati
 estimated wires between the cells of `spice/autia13.spice`. The figures come from `signoff run`
 of each configuration on commit fae21a5, which the datasheet (`doc/datasheet.md`) also quotes.
 Offset is the worst of 30 mismatch samples at each corner. signoff's own table says "on the
-schematic" for the whole-circuit rows, because agc and bias have no layout. The rows at the four
-crossing corners are in `doc/crossings.md`.
+schematic" for the whole-circuit rows, because agc and bias have no layout. agc, bias and the
+whole macro are not drawn yet, although their limits are locked, so they stand in
+`signoff/pending`. The rows at the four crossing corners are in `doc/crossings.md`.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|

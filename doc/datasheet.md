@@ -251,8 +251,9 @@ are estimates in `spice/autia13.spice`, 29 fF on each output the largest.
 
 Every row of the specification is met at the three corners and at the four crossing corners
 (`doc/crossings.md`), where the offset is measured without mismatch. With mismatch at slow
-transistors and 85 C, some samples exceed 10 mV of offset with no light. `signoff/pending` lists
-no open item. agc and bias have no layout.
+transistors and 85 C, some samples exceed 10 mV of offset with no light. agc and bias have no
+layout and the whole macro is not drawn, although their limits (agc_pm, bias_startup, macro_bw)
+are locked. These three parts stand in `signoff/pending`.
 
 Not checked by any tool here: antenna and density rules on the drawn cells, and current density
 in their wires.
