@@ -15,8 +15,16 @@ It writes these files, in the text layout of ngspice `wrdata`
 and noise_plot.txt, an ngspice ASCII raw file of a noise1 plot run with the summary flag: five
 devices whose output noise densities add in power to onoise_spectrum, each with its sources as
 ngspice names them, and inoise_spectrum. Four densities are flat and one (xrf) rises with f.
+
+The files must come out byte for byte the same on every machine, since a test compares them
+with a fresh run. So every value written here is made only with +, -, *, / and square roots,
+which IEEE 754 rounds exactly, or with the decimal module, which works in integers. numpy's
+power, log10, sin and cos are not used: on some processors numpy runs them through vector
+routines whose last bit differs, and noise_plot.txt prints 16 digits.
 """
 
+import decimal
+import math
 import os
 import sys
 
@@ -26,24 +34,55 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 NROWS = 101
 
 
+def logspace(start, stop, n):
+    """n points from 10**start to 10**stop, evenly spaced in log10 (start, stop: strings).
+    Each point is 10**x worked out to 40 digits by the decimal module, then rounded once."""
+    with decimal.localcontext() as ctx:
+        ctx.prec = 40
+        a, b = decimal.Decimal(start), decimal.Decimal(stop)
+        return np.array([float(decimal.Decimal(10) ** (a + (b - a) * k / (n - 1)))
+                         for k in range(n)])
+
+
+# sin and cos of k * 36 degrees, k = 0..9, in closed form: cos 36 = (1 + sqrt 5) / 4,
+# cos 72 = (sqrt 5 - 1) / 4, sin 36 = sqrt(10 - 2 sqrt 5) / 4, sin 72 = sqrt(10 + 2 sqrt 5) / 4
+_R5 = math.sqrt(5.0)
+_C36, _C72 = (1 + _R5) / 4, (_R5 - 1) / 4
+_S36, _S72 = math.sqrt(10 - 2 * _R5) / 4, math.sqrt(10 + 2 * _R5) / 4
+SIN36 = (0.0, _S36, _S72, _S72, _S36, 0.0, -_S36, -_S72, -_S72, -_S36)
+COS36 = (1.0, _C36, _C72, -_C72, -_C36, -1.0, -_C36, -_C72, _C72, _C36)
+
+
 def tran_data():
-    """(t, va, vb): a 1 GHz sine and its RC-filtered copy, 10 ns."""
-    t = np.linspace(0.0, 10e-9, NROWS)
-    va = 0.5 * np.sin(2 * np.pi * 1e9 * t)
-    vb = 1.2 + 0.25 * np.cos(2 * np.pi * 1e9 * t)
+    """(t, va, vb): a 1 GHz sine and its RC-filtered copy, 10 ns in steps of 0.1 ns,
+    so sample i is at phase i * 36 degrees."""
+    i = np.arange(NROWS)
+    t = i * 1e-10
+    va = 0.5 * np.array([SIN36[k % 10] for k in i])
+    vb = 1.2 + 0.25 * np.array([COS36[k % 10] for k in i])
     return t, va, vb
 
 
 def ac_data():
-    """(f, za, zb): two complex responses on a log sweep, 1 MHz..100 GHz."""
-    f = np.logspace(6, 11, NROWS)
-    za = 316.0 / (1 + 1j * f / 7e9)
-    zb = 1.0 / (1 + 1j * f / 1e9) ** 2
+    """(f, za, zb): two complex responses on a log sweep, 1 MHz..100 GHz:
+    za = 316 / (1 + jx), x = f / 7 GHz, and zb = 1 / (1 + jy)^2, y = f / 1 GHz,
+    written out in real and imaginary parts."""
+    f = logspace("6", "11", NROWS)
+    x, y = f / 7e9, f / 1e9
+    da, db = 1 + x * x, (1 + y * y) * (1 + y * y)
+    za, zb = np.empty(NROWS, complex), np.empty(NROWS, complex)
+    za.real, za.imag = 316.0 / da, -316.0 * x / da
+    zb.real, zb.imag = (1 - y * y) / db, -2 * y / db
     return f, za, zb
 
 
+# 7.5 GHz as a log10, to 40 digits
+with decimal.localcontext() as _ctx:
+    _ctx.prec = 40
+    _LOG_7G5 = str(decimal.Decimal("7.5e9").log10())
+
 # noise1 plot: (entry, density in V/rtHz at frequency f); device entries precede their sources
-NOISE_F = np.logspace(8, np.log10(7.5e9), NROWS)
+NOISE_F = logspace("8", _LOG_7G5, NROWS)
 
 
 def noise_entries(f):
@@ -64,7 +103,7 @@ def noise_raw():
     entries = noise_entries(f)
     devices = [v for n, v in entries if n in ("q.xdut.x1.xq1.qnpn13g2", "r.xdut.x1.xq1.rsub",
                                                 "n.xdut.x1.xrf.nr1", "r.xpd.rs", "rload")]
-    total = np.sqrt(sum(v ** 2 for v in devices))
+    total = np.sqrt(sum(v * v for v in devices))
     vectors = [("frequency", f), ("inoise_spectrum", total / 500.0), ("onoise_spectrum", total)]
     vectors += [("onoise_" + n, v) for n, v in entries]
     lines = ["Title: noise case", "Date: none", "Plotname: Noise Spectral Density Curves",
