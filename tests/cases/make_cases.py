@@ -34,12 +34,12 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 NROWS = 101
 
 
-def logspace(start, stop, n):
-    """n points from 10**start to 10**stop, evenly spaced in log10 (start, stop: strings).
-    Each point is 10**x worked out to 40 digits by the decimal module, then rounded once."""
+def logspace(f1, f2, n):
+    """n points from f1 to f2 (strings), evenly spaced in log10. Each point is 10**x
+    worked out to 40 digits by the decimal module, then rounded once."""
     with decimal.localcontext() as ctx:
         ctx.prec = 40
-        a, b = decimal.Decimal(start), decimal.Decimal(stop)
+        a, b = decimal.Decimal(f1).log10(), decimal.Decimal(f2).log10()
         return np.array([float(decimal.Decimal(10) ** (a + (b - a) * k / (n - 1)))
                          for k in range(n)])
 
@@ -49,8 +49,8 @@ def logspace(start, stop, n):
 _R5 = math.sqrt(5.0)
 _C36, _C72 = (1 + _R5) / 4, (_R5 - 1) / 4
 _S36, _S72 = math.sqrt(10 - 2 * _R5) / 4, math.sqrt(10 + 2 * _R5) / 4
-SIN36 = (0.0, _S36, _S72, _S72, _S36, 0.0, -_S36, -_S72, -_S72, -_S36)
-COS36 = (1.0, _C36, _C72, -_C72, -_C36, -1.0, -_C36, -_C72, _C72, _C36)
+SIN36 = np.array((0.0, _S36, _S72, _S72, _S36, 0.0, -_S36, -_S72, -_S72, -_S36))
+COS36 = np.array((1.0, _C36, _C72, -_C72, -_C36, -1.0, -_C36, -_C72, _C72, _C36))
 
 
 def tran_data():
@@ -58,8 +58,8 @@ def tran_data():
     so sample i is at phase i * 36 degrees."""
     i = np.arange(NROWS)
     t = i * 1e-10
-    va = 0.5 * np.array([SIN36[k % 10] for k in i])
-    vb = 1.2 + 0.25 * np.array([COS36[k % 10] for k in i])
+    va = 0.5 * SIN36[i % 10]
+    vb = 1.2 + 0.25 * COS36[i % 10]
     return t, va, vb
 
 
@@ -67,7 +67,7 @@ def ac_data():
     """(f, za, zb): two complex responses on a log sweep, 1 MHz..100 GHz:
     za = 316 / (1 + jx), x = f / 7 GHz, and zb = 1 / (1 + jy)^2, y = f / 1 GHz,
     written out in real and imaginary parts."""
-    f = logspace("6", "11", NROWS)
+    f = logspace("1e6", "1e11", NROWS)
     x, y = f / 7e9, f / 1e9
     da, db = 1 + x * x, (1 + y * y) * (1 + y * y)
     za, zb = np.empty(NROWS, complex), np.empty(NROWS, complex)
@@ -76,13 +76,8 @@ def ac_data():
     return f, za, zb
 
 
-# 7.5 GHz as a log10, to 40 digits
-with decimal.localcontext() as _ctx:
-    _ctx.prec = 40
-    _LOG_7G5 = str(decimal.Decimal("7.5e9").log10())
-
 # noise1 plot: (entry, density in V/rtHz at frequency f); device entries precede their sources
-NOISE_F = logspace("8", _LOG_7G5, NROWS)
+NOISE_F = logspace("1e8", "7.5e9", NROWS)
 
 
 def noise_entries(f):
